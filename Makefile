@@ -1,0 +1,51 @@
+PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+CONFIG := signoff/cullalias.toml
+
+.PHONY: all sequencer cosim caps test signoff sim-tt clean
+
+all: sequencer cosim caps
+
+# SEQUENCER GATE NETLIST
+# Minimum-size cells keep the sleep leakage in budget.
+build/sequencer/sequencer.json: rtl/sequencer.sv
+	mkdir -p $(@D)
+	yosys -q -l $(@D)/synth.log -p "read_liberty -lib $(CELL_LIB); read_slang $<; \
+	  synth -top sequencer -flatten; dfflibmap -liberty $(CELL_LIB); \
+	  abc -liberty $(CELL_LIB) -dont_use '*_2' -dont_use '*_4' -dont_use '*_8' -dont_use '*_16'; \
+	  opt_clean -purge; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; \
+	  insbuf -buf sg13g2_buf_1 A X; opt_clean; stat; write_json $@"
+
+build/sequencer/sequencer_gates.spice: build/sequencer/sequencer.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(CELL_SPICE) --top sequencer --output $@
+
+sequencer: build/sequencer/sequencer_gates.spice
+	cmp -s $< spice/sequencer_gates.spice || cp $< spice/sequencer_gates.spice
+
+# SEQUENCER CO-SIMULATION IMAGE
+build/sequencer.vvp: benches/cosim/sequencer_cosim.sv rtl/sequencer.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -gno-specify -o $@ -s sequencer_cosim $^ $(CELL_VERILOG) 2>&1 | { grep -v 'sorry: ifnone' || true; }
+	test -s $@
+
+cosim: build/sequencer.vvp
+
+# LADDER CAPACITORS
+caps:
+	$(PYTHON) scripts/design_ladder.py --check
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+sim-tt: all
+	signoff sim $(CONFIG) tone10k --corner tt
+
+clean:
+	rm -rf build
