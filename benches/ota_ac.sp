@@ -1,0 +1,103 @@
+OTA gain, bandwidth, settling, peak current and sleep current in the integrating phase
+.param vicm=0.28 step=0.3
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vcm vocm 0 {vdd/2}
+ibias ib 0 5u
+
+* STEP SOURCE
+* The bottom plates of the sampling capacitors swing step/2 each way within 2 ns.
+vdrive drive 0 dc 0 ac 1 pwl(0 0 100n 0 102n {step})
+edrive_p drive_p 0 vol='v(vocm) + v(drive)/2'
+edrive_n drive_n 0 vol='v(vocm) - v(drive)/2'
+rdrive_p drive_p plate_p 100
+rdrive_n drive_n plate_n 100
+
+* INTEGRATOR
+xdut vg_p vg_n out_p out_n vocm ib en vdd 0 ota
+vmeter_p out_p load_p 0
+vmeter_n out_n load_n 0
+xcs_p plate_p vg_p cap_cmim w=44.7u l=44.7u
+xcs_n plate_n vg_n cap_cmim w=44.7u l=44.7u
+xcpar_p vg_p 0 cap_cmim w=14u l=14u
+xcpar_n vg_n 0 cap_cmim w=14u l=14u
+xcint_p load_p vg_n cap_cmim w=44.7u l=44.7u
+xcint_n load_n vg_p cap_cmim w=44.7u l=44.7u
+xcl_p load_p 0 cap_cmim w=44.7u l=44.7u
+xcl_n load_n 0 cap_cmim w=44.7u l=44.7u
+* The feedback capacitors pass no DC, so an ideal level shifter behind 1 Gohm holds each virtual
+* ground at vicm with the differential loop closed below 30 Hz. After time zero the shifter follows
+* its virtual ground, because the resistor would otherwise leak about 100 uV into the 30 uV
+* settling band.
+bdc_p dc_p 0 v = time > 0 ? v(vg_p) : vicm + (v(out_n) - v(out_p))/2
+bdc_n dc_n 0 v = time > 0 ? v(vg_n) : vicm + (v(out_p) - v(out_n))/2
+rdc_p dc_p vg_p 1e9
+rdc_n dc_n vg_n 1e9
+
+* FULL STEERING
+* A second cell with its outputs held at vocm and a 0.3 V input difference shows the
+* output current that the adaptive tail can reach.
+ibias_steer ib_steer 0 5u
+vsteer_p steer_in_p 0 {vicm + step/2}
+vsteer_n steer_in_n 0 {vicm - step/2}
+vdd_steer vdd_steer 0 {vdd}
+xsteer steer_in_p steer_in_n steer_p steer_n vocm ib_steer en vdd_steer 0 ota
+vhold_p steer_p vocm_hold 0
+vhold_n steer_n vocm_hold 0
+vocm_hold vocm_hold 0 {vdd/2}
+
+.control
+save out_p out_n vg_p vg_n i(vdd) i(vmeter_p) i(vmeter_n) i(vhold_p)
+
+* QUIESCENT POINT
+op
+let iq = -i(vdd)*1e6
+let imax = abs(i(vhold_p))*1e6
+
+* OPEN-LOOP GAIN
+* The ratio of the output to the input difference at the cell's own pins is its loaded gain.
+ac dec 20 1 1g
+let gain = (v(out_p) - v(out_n))/(v(vg_p) - v(vg_n))
+let gain_mag = db(gain)
+meas ac gain_low find gain_mag at=10
+meas ac ugf when gain_mag=0 fall=1
+
+* STEP RESPONSE
+* A tight reltol is needed because 0.01 % of the step is 30 uV.
+option reltol=1e-6
+tran 0.5n 2.1u
+let vod = v(out_p) - v(out_n)
+meas tran v_start avg vod from=50n to=100n
+meas tran v_final avg vod from=2.0u to=2.1u
+let error = abs(vod - v_final)/abs(v_final - v_start)
+meas tran t_settle when error=1e-4 fall=last
+let iout = abs(i(vmeter_p))
+meas tran i_peak max iout from=100n to=2.1u
+meas tran i_rest avg iout from=50n to=100n
+
+* SLEEP
+option reltol=1e-4
+alter ven dc=0
+alter ibias dc=0
+op
+let ioff = -i(vdd)*1e9
+
+* FIGURES
+let ugf_mhz = ac1.ugf/1e6
+let settle_ns = (tran1.t_settle - 100n)/1n
+let ipeak_ua = tran1.i_peak*1e6
+let ipeak_ratio = tran1.i_peak/(op1.iq*1e-6)
+let imax_ratio = op1.imax/op1.iq
+echo "iq_ua = $&op1.iq"
+echo "gain_db = $&ac1.gain_low"
+echo "ugf_mhz = $&ugf_mhz"
+echo "settle_ns = $&settle_ns"
+echo "ipeak_ua = $&ipeak_ua"
+echo "ipeak_ratio = $&ipeak_ratio"
+echo "imax_ua = $&op1.imax"
+echo "imax_ratio = $&imax_ratio"
+echo "ioff_na = $&ioff"
+.endc
+.end

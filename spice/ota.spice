@@ -1,0 +1,82 @@
+.subckt ota inp inn outp outn vocm ibias en vdd vss
+
+* SLEEP SWITCH
+Xinv_p sleep en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum size, static
+Xinv_n sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ minimum size, short channel held off in sleep
+Xheader vdd_on sleep vdd vdd sg13_lv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u $ cuts every branch in sleep, L 0.4 leaks under 10 nA at ff_hot, 14 mV drop
+
+* BIAS
+Xref ibias ibias vdd_on vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA reference, 0.5 uA per um of width
+Xref_n bias_n ibias vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xdiode_n bias_n bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA diode, long for matching the CMFB tails
+Xref_cn casc_n ibias vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xdiode_cn casc_n casc_n vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 1/20 lifts the gate so the sinks keep 0.21 to 0.25 V
+Xref_cp casc_p bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xdiode_cp casc_p casc_p vdd_on vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/4 leaves the sources 0.2 to 0.27 V of Vsd
+
+* INPUT PAIR
+Xtail tail ibias vdd_on vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 uA fixed tail, 0.38 V of Vsd left at ss_cold
+Xtail_a tail adapt_a vdd_on vdd sg13_lv_pmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u $ 1.9 times the rectified current, loop gain 0.95
+Xtail_b tail adapt_b vdd_on vdd sg13_lv_pmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u $ 1.9 times the rectified current, loop gain 0.95
+Xin_p left inp tail tail sg13_lv_pmos w=24u l=3u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ 72 um2 for flicker noise, weak inversion for gm
+Xin_n right inn tail tail sg13_lv_pmos w=24u l=3u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ 72 um2 for flicker noise, weak inversion for gm
+Xload_p left left vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 1 and small area for a fast mirror pole
+Xload_n right right vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 1 and small area for a fast mirror pole
+
+* CROSS MIRRORS
+Xcross_p cross_p left vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the left input current
+Xcross_casc_p up_n casc_n cross_p vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the copy at the Vds of the sinks
+Xcross_n cross_n right vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of the right input current
+Xcross_casc_n up_p casc_n cross_n vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the copy at the Vds of the sinks
+* wide-swing inputs, so the diodes sit at the Vsd of the output sources
+Xup_diode_n up_mid_n up_n vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 2 for Vsg above the source Vsd
+Xup_casc_n up_n casc_p up_mid_n vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same density as the output cascodes
+Xup_diode_p up_mid_p up_p vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 2 for Vsg above the source Vsd
+Xup_casc_p up_p casc_p up_mid_p vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same density as the output cascodes
+
+* RECTIFIERS
+Xrect_casc_a adapt_a casc_n rect_mid_a vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ no adaptive current without bias
+Xrect_a_n rect_mid_a left vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the left current
+Xrect_a_p adapt_a up_p vdd_on vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.8 of the opposite half, standing current keeps it awake
+Xrect_a adapt_a adapt_a vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ left minus 0.8 right, halved
+Xrect_casc_b adapt_b casc_n rect_mid_b vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ no adaptive current without bias
+Xrect_b_n rect_mid_b right vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the right current
+Xrect_b_p adapt_b up_n vdd_on vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.8 of the opposite half, standing current keeps it awake
+Xrect_b adapt_b adapt_b vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ right minus 0.8 left, halved
+
+* OUTPUT BRANCHES
+Xsource_p src_p up_p vdd_on vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA
+Xfixed_p src_p ibias vdd_on vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 uA that the CMFB sink takes back
+Xcasc_p_p outp casc_p src_p vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ short, weak inversion, gain set by the NMOS side
+Xcasc_n_p outp casc_n snk_p vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ L 4 for the best NMOS gm/gds, about 35
+Xsink_p snk_p left vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA, L 2 for output resistance
+Xcmfb_p snk_p cm_ctrl vss vss sg13_lv_nmos w=1.71u l=1u ng=1 as=0.5814p ad=0.5814p ps=4.1u pd=4.1u $ 1.5 uA at balance, ratio trimmed for vocm within 10 mV
+Xsource_n src_n up_n vdd_on vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA
+Xfixed_n src_n ibias vdd_on vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 uA that the CMFB sink takes back
+Xcasc_p_n outn casc_p src_n vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ short, weak inversion, gain set by the NMOS side
+Xcasc_n_n outn casc_n snk_n vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ L 4 for the best NMOS gm/gds, about 35
+Xsink_n snk_n right vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA, L 2 for output resistance
+Xcmfb_n snk_n cm_ctrl vss vss sg13_lv_nmos w=1.71u l=1u ng=1 as=0.5814p ad=0.5814p ps=4.1u pd=4.1u $ 1.5 uA at balance, ratio trimmed for vocm within 10 mV
+
+* CMFB
+Xsense_a cm_sense outp deg_a1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for low Vgs, tail keeps margin at 0.42 V out
+Xref_a vdd_on vocm deg_a2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as the output side
+Xdeg_a deg_a1 deg_a2 vss rppd w=0.5u l=20u b=10 $ 115 kohm, senses +-0.3 V a side at ss_cold
+Xtail_a1 deg_a1 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xtail_a2 deg_a2 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xsense_b cm_sense outn deg_b1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for low Vgs, tail keeps margin at 0.42 V out
+Xref_b vdd_on vocm deg_b2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as the output side
+Xdeg_b deg_b1 deg_b2 vss rppd w=0.5u l=20u b=10 $ 115 kohm, senses +-0.3 V a side at ss_cold
+Xtail_b1 deg_b1 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xtail_b2 deg_b2 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xcm_diode cm_sense cm_sense vdd_on vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, sum of both output sides
+Xcm_copy cm_ctrl cm_sense vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the sum
+Xcm_sink cm_ctrl cm_ctrl vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+
+* WIRING
+Xwire_outp outp vss cparasitic c=20f
+Xwire_outn outn vss cparasitic c=20f
+Xwire_ibias ibias vss cparasitic c=30f
+Xwire_cm_ctrl cm_ctrl vss cparasitic c=20f
+Xwire_vdd_on vdd_on vss cparasitic c=30f
+.ends ota
