@@ -36,46 +36,43 @@ bdc_n dc_n 0 v = time > 0 ? v(vg_n) : vicm + (v(out_p) - v(out_n))/2
 rdc_p dc_p vg_p 1e9
 rdc_n dc_n vg_n 1e9
 
-* FULL STEERING
-* A second cell with its outputs held at vocm and a 0.3 V input difference shows the
-* output current that the adaptive tail can reach.
-ibias_steer ib_steer 0 5u
-vsteer_p steer_in_p 0 {vicm + step/2}
-vsteer_n steer_in_n 0 {vicm - step/2}
-vdd_steer vdd_steer 0 {vdd}
-xsteer steer_in_p steer_in_n steer_p steer_n vocm ib_steer en vdd_steer 0 ota
-vhold_p steer_p vocm_hold 0
-vhold_n steer_n vocm_hold 0
-vocm_hold vocm_hold 0 {vdd/2}
-
 .control
-save out_p out_n vg_p vg_n i(vdd) i(vmeter_p) i(vmeter_n) i(vhold_p)
+save out_p out_n vg_p vg_n i(vdd) i(vmeter_p)
 
 * QUIESCENT POINT
+* Both output currents of one branch pass its PMOS cascode, so that device gives the branch
+* current. Its name needs the schematic netlist.
 op
 let iq = -i(vdd)*1e6
-let imax = abs(i(vhold_p))*1e6
+let ibranch = abs(@n.xdut.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
 
 * OPEN-LOOP GAIN
 * The ratio of the output to the input difference at the cell's own pins is its loaded gain.
 ac dec 20 1 1g
-let gain = (v(out_p) - v(out_n))/(v(vg_p) - v(vg_n))
-let gain_mag = db(gain)
-meas ac gain_low find gain_mag at=10
-meas ac ugf when gain_mag=0 fall=1
+let gain_mag = db((v(out_p) - v(out_n))/(v(vg_p) - v(vg_n)))
+let points = length(gain_mag)
+let index = vector(points)
+let gain_low = gain_mag[20]
+let above = gain_mag gt 0
+let first = vecmin((1 - above)*index + above*1e9)
+let f_low = real(frequency[first - 1])
+let f_high = real(frequency[first])
+let ugf = f_low*(f_high/f_low)^(gain_mag[first - 1]/(gain_mag[first - 1] - gain_mag[first]))
 
 * STEP RESPONSE
 * A tight reltol is needed because 0.01 % of the step is 30 uV.
 option reltol=1e-6
 tran 0.5n 2.1u
 let vod = v(out_p) - v(out_n)
-meas tran v_start avg vod from=50n to=100n
-meas tran v_final avg vod from=2.0u to=2.1u
-let error = abs(vod - v_final)/abs(v_final - v_start)
-meas tran t_settle when error=1e-4 fall=last
-let iout = abs(i(vmeter_p))
-meas tran i_peak max iout from=100n to=2.1u
-meas tran i_rest avg iout from=50n to=100n
+let points = length(vod)
+let index = vector(points)
+let before = (time lt 100n)*index
+let v_start = vod[vecmax(before)]
+let v_final = vod[points - 1]
+let outside = abs(vod - v_final) gt 1e-4*abs(v_final - v_start)
+let last = vecmax(outside*index)
+let t_settle = time[last + 1]
+let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
 
 * SLEEP
 option reltol=1e-4
@@ -85,19 +82,17 @@ op
 let ioff = -i(vdd)*1e9
 
 * FIGURES
+let gain_db = ac1.gain_low
 let ugf_mhz = ac1.ugf/1e6
 let settle_ns = (tran1.t_settle - 100n)/1n
-let ipeak_ua = tran1.i_peak*1e6
 let ipeak_ratio = tran1.i_peak/(op1.iq*1e-6)
-let imax_ratio = op1.imax/op1.iq
+let ipeak_branch_ratio = tran1.i_peak/(op1.ibranch*1e-6)
 echo "iq_ua = $&op1.iq"
-echo "gain_db = $&ac1.gain_low"
+echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "settle_ns = $&settle_ns"
-echo "ipeak_ua = $&ipeak_ua"
 echo "ipeak_ratio = $&ipeak_ratio"
-echo "imax_ua = $&op1.imax"
-echo "imax_ratio = $&imax_ratio"
+echo "ipeak_branch_ratio = $&ipeak_branch_ratio"
 echo "ioff_na = $&ioff"
 .endc
 .end

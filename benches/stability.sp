@@ -1,130 +1,216 @@
-OTA differential and common-mode loop stability, integrating and hold phases
-.param vicm=0.28
+OTA differential and common-mode loop stability in the ladder, both clock phases
+.include spice/ladder_caps.spice
+.param vicm=0.28 cpar=0.3p cadc_w=25.8u
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vcm vocm 0 dc {vdd/2} ac 0
-ibias_int ib_int 0 5u
-ibias_hold ib_hold 0 5u
+vcm vocm 0 {vdd/2}
+vic vicm 0 {vicm}
+ibias_a1 ib_a1 0 5u
+ibias_a2 ib_a2 0 5u
+ibias_a3 ib_a3 0 5u
+ibias_b1 ib_b1 0 5u
+ibias_b2 ib_b2 0 5u
+ibias_b3 ib_b3 0 5u
 
-* INTEGRATING PHASE
-* Each output reaches its loads through a Tian probe (series source plus shunt current source).
-xint vg_int_p vg_int_n out_int_p out_int_n vocm ib_int en vdd 0 ota
-vprobe_int_p load_int_p out_int_p dc 0 ac 0
-iprobe_int_p 0 load_int_p dc 0 ac 0
-vprobe_int_n load_int_n out_int_n dc 0 ac 0
-iprobe_int_n 0 load_int_n dc 0 ac 0
-xcint_int_p load_int_p vg_int_n cap_cmim w=44.7u l=44.7u
-xcint_int_n load_int_n vg_int_p cap_cmim w=44.7u l=44.7u
-xcs_int_p vg_int_p 0 cap_cmim w=44.7u l=44.7u
-xcs_int_n vg_int_n 0 cap_cmim w=44.7u l=44.7u
-xcpar_int_p vg_int_p 0 cap_cmim w=14u l=14u
-xcpar_int_n vg_int_n 0 cap_cmim w=14u l=14u
-xcl_int_p load_int_p 0 cap_cmim w=44.7u l=44.7u
-xcl_int_n load_int_n 0 cap_cmim w=44.7u l=44.7u
-* The feedback capacitors pass no DC, so 1 Gohm from an ideal level shifter holds each
+* Network a is phase p1 (V1 and V3 integrate, I2 holds) and network b is phase p2 (I2
+* integrates, V1 and V3 hold). Each holds the three OTAs with the capacitors that their
+* switches connect in that phase. The top-plate and bottom-plate switches are left out, and
+* every virtual ground carries cpar for them and their wiring.
+
+* Each OTA drives its loads through a Tian probe (series source, shunt current source), and
+* its vocm pin has its own source for the common-mode run.
+.subckt stage vgp vgn outp outn vocm_ac ibias en vdd vss vicm
+xota vgn vgp drvp drvn vocm_ac ibias en vdd vss ota
+vtestp outp drvp dc 0 ac 0
+itestp vss outp dc 0 ac 0
+vtestn outn drvn dc 0 ac 0
+itestn vss outn dc 0 ac 0
+xwire_p outp vss cparasitic c=30f
+xwire_n outn vss cparasitic c=30f
+xpar_p vgp vss cparasitic c={cpar}
+xpar_n vgn vss cparasitic c={cpar}
+* The capacitive feedback passes no DC, so an ideal level shifter behind 1 Gohm holds each
 * virtual ground at vicm with the differential loop closed below 30 Hz.
-edc_int_p dc_int_p 0 vol='vicm + (v(out_int_n) - v(out_int_p))/2'
-edc_int_n dc_int_n 0 vol='vicm + (v(out_int_p) - v(out_int_n))/2'
-rdc_int_p dc_int_p vg_int_p 1e9
-rdc_int_n dc_int_n vg_int_n 1e9
+edc_p dc_p vss vol='v(vicm) + (v(outp) - v(outn))/2'
+edc_n dc_n vss vol='v(vicm) - (v(outp) - v(outn))/2'
+rdc_p dc_p vgp 1e9
+rdc_n dc_n vgn 1e9
+* Every analysis repeats the operating point of six OTAs. From these rough levels it
+* converges directly, where a cold start needs gmin or source stepping of up to 10 s.
+.nodeset v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={vicm} v(vgn)={vicm}
+.nodeset v(xota.vdd_on)={vdd - 0.015} v(ibias)={vdd - 0.45} v(xota.tail)=0.62
+.nodeset v(xota.left)=0.33 v(xota.right)=0.33 v(xota.up_p)={vdd - 0.52} v(xota.up_n)={vdd - 0.52}
+.nodeset v(xota.adapt_a)={vdd - 0.33} v(xota.adapt_b)={vdd - 0.33} v(xota.casc_n)=0.56
+.nodeset v(xota.casc_p)={vdd - 0.68} v(xota.bias_n)=0.29 v(xota.cm_ctrl)=0.28
+.nodeset v(xota.cm_sense)={vdd - 0.45}
+.ends stage
 
-* HOLD PHASE
-xhold vg_hold_p vg_hold_n out_hold_p out_hold_n vocm ib_hold en vdd 0 ota
-vprobe_hold_p load_hold_p out_hold_p dc 0 ac 0
-iprobe_hold_p 0 load_hold_p dc 0 ac 0
-vprobe_hold_n load_hold_n out_hold_n dc 0 ac 0
-iprobe_hold_n 0 load_hold_n dc 0 ac 0
-xcint_hold_p load_hold_p vg_hold_n cap_cmim w=44.7u l=44.7u
-xcint_hold_n load_hold_n vg_hold_p cap_cmim w=44.7u l=44.7u
-xcpar_hold_p vg_hold_p 0 cap_cmim w=14u l=14u
-xcpar_hold_n vg_hold_n 0 cap_cmim w=14u l=14u
-xcl_hold_p load_hold_p 0 cap_cmim w=51.5u l=51.5u
-xcl_hold_n load_hold_n 0 cap_cmim w=51.5u l=51.5u
-edc_hold_p dc_hold_p 0 vol='vicm + (v(out_hold_n) - v(out_hold_p))/2'
-edc_hold_n dc_hold_n 0 vol='vicm + (v(out_hold_p) - v(out_hold_n))/2'
-rdc_hold_p dc_hold_p vg_hold_p 1e9
-rdc_hold_n dc_hold_n vg_hold_n 1e9
+vcm_a1 vocm_a1 0 dc {vdd/2} ac 0
+vcm_a2 vocm_a2 0 dc {vdd/2} ac 0
+vcm_a3 vocm_a3 0 dc {vdd/2} ac 0
+vcm_b1 vocm_b1 0 dc {vdd/2} ac 0
+vcm_b2 vocm_b2 0 dc {vdd/2} ac 0
+vcm_b3 vocm_b3 0 dc {vdd/2} ac 0
+
+* PHASE P1
+xa1 g1p_a g1n_a v1p_a v1n_a vocm_a1 ib_a1 en vdd 0 vicm stage
+xa2 g2p_a g2n_a i2p_a i2n_a vocm_a2 ib_a2 en vdd 0 vicm stage
+xa3 g3p_a g3n_a o3p_a o3n_a vocm_a3 ib_a3 en vdd 0 vicm stage
+xca1_p g1p_a v1p_a cap_cmim w={ca1_w} l={ca1_w}
+xca1_n g1n_a v1n_a cap_cmim w={ca1_w} l={ca1_w}
+xca2_p g2p_a i2p_a cap_cmim w={ca2_w} l={ca2_w}
+xca2_n g2n_a i2n_a cap_cmim w={ca2_w} l={ca2_w}
+xca3_p g3p_a o3p_a cap_cmim w={ca3_w} l={ca3_w}
+xca3_n g3n_a o3n_a cap_cmim w={ca3_w} l={ca3_w}
+* The input branch shorts its bottom plates while it transfers.
+xcin_p_a g1p_a cin_a cap_cmim w={cin_w} l={cin_w}
+xcin_n_a g1n_a cin_a cap_cmim w={cin_w} l={cin_w}
+rcin_a cin_a vocm 1e9
+xc11_p_a g1p_a v1p_a cap_cmim w={c11_w} l={c11_w}
+xc11_n_a g1n_a v1n_a cap_cmim w={c11_w} l={c11_w}
+xc21_p_a g1p_a i2p_a cap_cmim w={c21_w} l={c21_w}
+xc21_n_a g1n_a i2n_a cap_cmim w={c21_w} l={c21_w}
+xc23_p_a g3n_a i2p_a cap_cmim w={c23_w} l={c23_w}
+xc23_n_a g3p_a i2n_a cap_cmim w={c23_w} l={c23_w}
+xc33_p_a g3n_a vocm cap_cmim w={c33_w} l={c33_w}
+xc33_n_a g3p_a vocm cap_cmim w={c33_w} l={c33_w}
+xcb31_p_a g1n_a o3p_a cap_cmim w={cb31_w} l={cb31_w}
+xcb31_n_a g1p_a o3n_a cap_cmim w={cb31_w} l={cb31_w}
+xcb13_p_a g3n_a v1p_a cap_cmim w={cb13_w} l={cb13_w}
+xcb13_n_a g3p_a v1n_a cap_cmim w={cb13_w} l={cb13_w}
+
+* PHASE P2
+xb1 g1p_b g1n_b v1p_b v1n_b vocm_b1 ib_b1 en vdd 0 vicm stage
+xb2 g2p_b g2n_b i2p_b i2n_b vocm_b2 ib_b2 en vdd 0 vicm stage
+xb3 g3p_b g3n_b o3p_b o3n_b vocm_b3 ib_b3 en vdd 0 vicm stage
+xca1_p_b g1p_b v1p_b cap_cmim w={ca1_w} l={ca1_w}
+xca1_n_b g1n_b v1n_b cap_cmim w={ca1_w} l={ca1_w}
+xca2_p_b g2p_b i2p_b cap_cmim w={ca2_w} l={ca2_w}
+xca2_n_b g2n_b i2n_b cap_cmim w={ca2_w} l={ca2_w}
+xca3_p_b g3p_b o3p_b cap_cmim w={ca3_w} l={ca3_w}
+xca3_n_b g3n_b o3n_b cap_cmim w={ca3_w} l={ca3_w}
+xc12_p_b g2n_b v1p_b cap_cmim w={c12_w} l={c12_w}
+xc12_n_b g2p_b v1n_b cap_cmim w={c12_w} l={c12_w}
+xc32_p_b g2p_b o3p_b cap_cmim w={c32_w} l={c32_w}
+xc32_n_b g2n_b o3n_b cap_cmim w={c32_w} l={c32_w}
+xc33_p_b vicm o3p_b cap_cmim w={c33_w} l={c33_w}
+xc33_n_b vicm o3n_b cap_cmim w={c33_w} l={c33_w}
+xcb31_p_b g1n_b o3p_b cap_cmim w={cb31_w} l={cb31_w}
+xcb31_n_b g1p_b o3n_b cap_cmim w={cb31_w} l={cb31_w}
+xcb13_p_b g3n_b v1p_b cap_cmim w={cb13_w} l={cb13_w}
+xcb13_n_b g3p_b v1n_b cap_cmim w={cb13_w} l={cb13_w}
+xadc_p o3p_b 0 cap_cmim w={cadc_w} l={cadc_w}
+xadc_n o3n_b 0 cap_cmim w={cadc_w} l={cadc_w}
 
 .control
-save load_int_p load_hold_p out_int_p out_int_n out_hold_p out_hold_n i(vprobe_int_p) i(vprobe_hold_p)
+save v1p_a i2p_a o3p_a v1p_b i2p_b o3p_b v1n_a i2n_a o3n_a v1n_b i2n_b o3n_b
++ i(v.xa1.vtestp) i(v.xa2.vtestp) i(v.xa3.vtestp) i(v.xb1.vtestp) i(v.xb2.vtestp) i(v.xb3.vtestp)
+set outputs = ( v1 i2 o3 )
+set labels = ( int1_int int1_hold int2_hold int2_int int3_int int3_hold )
+set modes = ( dm cm )
+set worst_dm = 1000
+set worst_cm = 1000
 
-* DIFFERENTIAL LOOP, VOLTAGE INJECTION
-alter vprobe_int_p acmag = 1
-alter vprobe_int_n acmag = -1
-alter vprobe_hold_p acmag = 1
-alter vprobe_hold_n acmag = -1
-ac dec 40 1k 1g
-let v_int = v(load_int_p)
-let i_int = i(vprobe_int_p)
-let v_hold = v(load_hold_p)
-let i_hold = i(vprobe_hold_p)
-let freq_dm = frequency
+* One loop is opened at a time, so the other two OTAs of each phase stay in closed loop.
+foreach k 1 2 3
+  set node = $outputs[$k]
 
-* DIFFERENTIAL LOOP, CURRENT INJECTION
-alter vprobe_int_p acmag = 0
-alter vprobe_int_n acmag = 0
-alter vprobe_hold_p acmag = 0
-alter vprobe_hold_n acmag = 0
-alter iprobe_int_p acmag = 1
-alter iprobe_int_n acmag = -1
-alter iprobe_hold_p acmag = 1
-alter iprobe_hold_n acmag = -1
-ac dec 40 1k 1g
-let t_int = -1/(1 - 1/(2*(ac1.i_int*v(load_int_p) - ac1.v_int*i(vprobe_int_p)) + ac1.v_int + i(vprobe_int_p)))
-let t_hold = -1/(1 - 1/(2*(ac1.i_hold*v(load_hold_p) - ac1.v_hold*i(vprobe_hold_p)) + ac1.v_hold + i(vprobe_hold_p)))
-let mag_int = db(t_int)
-let mag_hold = db(t_hold)
-let ph_int = 180/pi*cph(t_int)
-let ph_hold = 180/pi*cph(t_hold)
-meas ac dm_fc_int when mag_int=0 fall=1
-meas ac dm_fc_hold when mag_hold=0 fall=1
-meas ac dm_ph_int find ph_int at=dm_fc_int
-meas ac dm_ph_hold find ph_hold at=dm_fc_hold
+  * DIFFERENTIAL LOOP, VOLTAGE INJECTION
+  alter v.xa{$k}.vtestp acmag = 1
+  alter v.xa{$k}.vtestn acmag = -1
+  alter v.xb{$k}.vtestp acmag = 1
+  alter v.xb{$k}.vtestn acmag = -1
+  ac dec 20 10k 300meg
+  set voltage_run = $curplot
+  let v_a = v({$node}p_a)
+  let i_a = i(v.xa{$k}.vtestp)
+  let v_b = v({$node}p_b)
+  let i_b = i(v.xb{$k}.vtestp)
+  alter v.xa{$k}.vtestp acmag = 0
+  alter v.xa{$k}.vtestn acmag = 0
+  alter v.xb{$k}.vtestp acmag = 0
+  alter v.xb{$k}.vtestn acmag = 0
 
-* COMMON-MODE LOOP
-* The CMFB loop closes inside the cell, so its return ratio comes from the response of the
-* output common mode to vocm, T = H/(1 - H), since the pair weighs vocm and the outputs alike.
-alter iprobe_int_p acmag = 0
-alter iprobe_int_n acmag = 0
-alter iprobe_hold_p acmag = 0
-alter iprobe_hold_n acmag = 0
-alter vcm acmag = 1
-ac dec 40 1k 1g
-let h_int = (v(out_int_p) + v(out_int_n))/2
-let h_hold = (v(out_hold_p) + v(out_hold_n))/2
-let tc_int = h_int/(1 - h_int)
-let tc_hold = h_hold/(1 - h_hold)
-let cmag_int = db(tc_int)
-let cmag_hold = db(tc_hold)
-let cph_int = 180/pi*cph(tc_int)
-let cph_hold = 180/pi*cph(tc_hold)
-meas ac cm_fc_int when cmag_int=0 fall=1
-meas ac cm_fc_hold when cmag_hold=0 fall=1
-meas ac cm_ph_int find cph_int at=cm_fc_int
-meas ac cm_ph_hold find cph_hold at=cm_fc_hold
+  * DIFFERENTIAL LOOP, CURRENT INJECTION
+  alter i.xa{$k}.itestp acmag = 1
+  alter i.xa{$k}.itestn acmag = -1
+  alter i.xb{$k}.itestp acmag = 1
+  alter i.xb{$k}.itestn acmag = -1
+  ac dec 20 10k 300meg
+  set current_run = $curplot
+  let v_a = {$voltage_run}.v_a
+  let i_a = {$voltage_run}.i_a
+  let v_b = {$voltage_run}.v_b
+  let i_b = {$voltage_run}.i_b
+  let loop_a = -1/(1 - 1/(2*(i_a*v({$node}p_a) - v_a*i(v.xa{$k}.vtestp)) + v_a + i(v.xa{$k}.vtestp)))
+  let loop_b = -1/(1 - 1/(2*(i_b*v({$node}p_b) - v_b*i(v.xb{$k}.vtestp)) + v_b + i(v.xb{$k}.vtestp)))
+  alter i.xa{$k}.itestp acmag = 0
+  alter i.xa{$k}.itestn acmag = 0
+  alter i.xb{$k}.itestp acmag = 0
+  alter i.xb{$k}.itestn acmag = 0
 
-* FIGURES
-let dm_pm_int = 180 + ac2.dm_ph_int
-let dm_pm_hold = 180 + ac2.dm_ph_hold
-let cm_pm_int = 180 + cm_ph_int
-let cm_pm_hold = 180 + cm_ph_hold
-echo "dm_pm_int_deg = $&dm_pm_int"
-echo "dm_pm_hold_deg = $&dm_pm_hold"
-echo "cm_pm_int_deg = $&cm_pm_int"
-echo "cm_pm_hold_deg = $&cm_pm_hold"
-let dm_pm = min(dm_pm_int, dm_pm_hold)
-let cm_pm = min(cm_pm_int, cm_pm_hold)
-let dm_fc_int_mhz = ac2.dm_fc_int/1e6
-let dm_fc_hold_mhz = ac2.dm_fc_hold/1e6
-let cm_fc_int_mhz = cm_fc_int/1e6
-let cm_fc_hold_mhz = cm_fc_hold/1e6
-echo "dm_pm_deg = $&dm_pm"
-echo "cm_pm_deg = $&cm_pm"
-echo "dm_fc_int_mhz = $&dm_fc_int_mhz"
-echo "dm_fc_hold_mhz = $&dm_fc_hold_mhz"
-echo "cm_fc_int_mhz = $&cm_fc_int_mhz"
-echo "cm_fc_hold_mhz = $&cm_fc_hold_mhz"
+  * COMMON-MODE LOOP
+  * The CMFB loop closes inside the cell, and its pair weighs vocm and the output common mode
+  * alike, so the return ratio is T = H/(1 - H) from the response H of the output common
+  * mode to vocm.
+  alter vcm_a$k acmag = 1
+  alter vcm_b$k acmag = 1
+  ac dec 20 10k 300meg
+  let h_a = (v({$node}p_a) + v({$node}n_a))/2
+  let h_b = (v({$node}p_b) + v({$node}n_b))/2
+  let cmloop_a = h_a/(1 - h_a)
+  let cmloop_b = h_b/(1 - h_b)
+  alter vcm_a$k acmag = 0
+  alter vcm_b$k acmag = 0
+
+  * PHASE MARGINS
+  * Each margin is read at the first fall of the return ratio through 0 dB, interpolated in
+  * log frequency.
+  let ret_1_1 = {$current_run}.loop_a
+  let ret_2_1 = {$current_run}.loop_b
+  let ret_1_2 = cmloop_a
+  let ret_2_2 = cmloop_b
+  let npts = length(frequency)
+  foreach phase 1 2
+    let case = 2*($k - 1) + $phase
+    set label = $labels[$&case]
+    foreach mode 1 2
+      let mag = db(ret_{$phase}_{$mode})
+      let ph = 180/pi*cph(ret_{$phase}_{$mode})
+      let idx = 0
+      let hit = -1
+      while idx < npts - 1
+        if mag[idx] >= 0
+          if mag[idx+1] < 0
+            let hit = idx
+            break
+          end
+        end
+        let idx = idx + 1
+      end
+      let margin = -1000
+      if hit >= 0
+        let frac = mag[hit]/(mag[hit] - mag[hit+1])
+        let margin = 180 + ph[hit] + frac*(ph[hit+1] - ph[hit])
+      end
+      set mode_name = $modes[$mode]
+      echo "{$mode_name}_pm_{$label}_deg = $&margin"
+      if $mode eq 1
+        if margin < $worst_dm
+          set worst_dm = "$&margin"
+        end
+      else
+        if margin < $worst_cm
+          set worst_cm = "$&margin"
+        end
+      end
+    end
+  end
+end
+
+echo "dm_pm_deg = $worst_dm"
+echo "cm_pm_deg = $worst_cm"
 .endc
 .end

@@ -15,11 +15,15 @@ Xref_cp casc_p bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4
 Xdiode_cp casc_p casc_p vdd_on vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/4 leaves the sources 0.2 to 0.27 V of Vsd
 
 * INPUT PAIR
+* Each rectifier feeds the tail with a loop gain of 0.38 at balance and 1.9 once one side
+* takes the whole tail, so a large step makes the tail grow on its own until the input
+* difference collapses. Keep the balance gain well below 1, because rectifier mismatch moves
+* it and the tail would latch there.
 Xtail tail ibias vdd_on vdd sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 4 uA fixed tail, 0.38 V of Vsd left at ss_cold
-Xtail_a tail adapt_a vdd_on vdd sg13_lv_pmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u $ 1.9 times the rectified current, loop gain 0.95
-Xtail_b tail adapt_b vdd_on vdd sg13_lv_pmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u $ 1.9 times the rectified current, loop gain 0.95
-Xin_p left inp tail tail sg13_lv_pmos w=24u l=3u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ 72 um2 for flicker noise, weak inversion for gm
-Xin_n right inn tail tail sg13_lv_pmos w=24u l=3u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ 72 um2 for flicker noise, weak inversion for gm
+Xtail_a tail adapt_a vdd_on vdd sg13_lv_pmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u $ 3.8 times the rectified current
+Xtail_b tail adapt_b vdd_on vdd sg13_lv_pmos w=3.8u l=1u ng=1 as=1.292p ad=1.292p ps=8.28u pd=8.28u $ 3.8 times the rectified current
+Xin_p left inp tail tail sg13_lv_pmos w=48u l=1.5u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u $ 72 um2 for flicker noise, W/L 32 stays weak near 20 uA
+Xin_n right inn tail tail sg13_lv_pmos w=48u l=1.5u ng=10 as=10.56p ad=9.12p ps=62u pd=51.8u $ 72 um2 for flicker noise, W/L 32 stays weak near 20 uA
 Xload_p left left vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 1 and small area for a fast mirror pole
 Xload_n right right vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 1 and small area for a fast mirror pole
 
@@ -30,19 +34,19 @@ Xcross_n cross_n right vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=
 Xcross_casc_n up_p casc_n cross_n vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ holds the copy at the Vds of the sinks
 * wide-swing inputs, so the diodes sit at the Vsd of the output sources
 Xup_diode_n up_mid_n up_n vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 2 for Vsg above the source Vsd
-Xup_casc_n up_n casc_p up_mid_n vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same density as the output cascodes
+Xup_casc_n up_n casc_p up_mid_n vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the output cascode density, keeps its own Vsd at ff_hot
 Xup_diode_p up_mid_p up_p vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2 uA, W/L 2 for Vsg above the source Vsd
-Xup_casc_p up_p casc_p up_mid_p vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same density as the output cascodes
+Xup_casc_p up_p casc_p up_mid_p vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the output cascode density, keeps its own Vsd at ff_hot
 
 * RECTIFIERS
 Xrect_casc_a adapt_a casc_n rect_mid_a vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ no adaptive current without bias
 Xrect_a_n rect_mid_a left vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the left current
 Xrect_a_p adapt_a up_p vdd_on vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.8 of the opposite half, standing current keeps it awake
-Xrect_a adapt_a adapt_a vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ left minus 0.8 right, halved
+Xrect_a adapt_a adapt_a vdd_on vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ left minus 0.8 right, halved, into a W/L 1 diode
 Xrect_casc_b adapt_b casc_n rect_mid_b vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ no adaptive current without bias
 Xrect_b_n rect_mid_b right vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ half the right current
 Xrect_b_p adapt_b up_n vdd_on vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ 0.8 of the opposite half, standing current keeps it awake
-Xrect_b adapt_b adapt_b vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ right minus 0.8 left, halved
+Xrect_b adapt_b adapt_b vdd_on vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ right minus 0.8 left, halved, into a W/L 1 diode
 
 * OUTPUT BRANCHES
 Xsource_p src_p up_p vdd_on vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA
