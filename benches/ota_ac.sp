@@ -3,9 +3,12 @@ OTA gain, bandwidth, settling, peak current and sleep current in the integrating
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 vcm vocm 0 {vdd/2}
-ibias ib 0 5u
+* The bias sink holds 5 uA down to 50 mV, as its cascode does, so the sleeping cell gives the
+* operating point no node at a large negative voltage.
+vbias_on bias_on 0 1
+bbias ib 0 i = 5u*v(bias_on)*tanh(max(v(ib), 0)/0.05)
 
 * STEP SOURCE
 * The bottom plates of the sampling capacitors swing step/2 each way within 2 ns.
@@ -31,13 +34,16 @@ xcl_n load_n 0 cap_cmim w=44.7u l=44.7u
 * ground at vicm with the differential loop closed below 30 Hz. After time zero the shifter follows
 * its virtual ground, because the resistor would otherwise leak about 100 uV into the 30 uV
 * settling band.
-bdc_p dc_p 0 v = time > 0 ? v(vg_p) : vicm + (v(out_n) - v(out_p))/2
-bdc_n dc_n 0 v = time > 0 ? v(vg_n) : vicm + (v(out_p) - v(out_n))/2
+* The wake-up run holds the virtual grounds through 10 kohm instead, as the integrator's reset
+* switches do.
+vfree free 0 1
+bdc_p dc_p 0 v = time > 0 && v(free) > 0.5 ? v(vg_p) : vicm + (v(out_n) - v(out_p))/2
+bdc_n dc_n 0 v = time > 0 && v(free) > 0.5 ? v(vg_n) : vicm + (v(out_p) - v(out_n))/2
 rdc_p dc_p vg_p 1e9
 rdc_n dc_n vg_n 1e9
 
 .control
-save out_p out_n vg_p vg_n i(vdd) i(vmeter_p)
+save out_p out_n vg_p vg_n i(vdd) i(vmeter_p) vdd
 
 * QUIESCENT POINT
 * Both output currents of one branch pass its PMOS cascode, so that device gives the branch
@@ -74,10 +80,28 @@ let last = vecmax(outside*index)
 let t_settle = time[last + 1]
 let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
 
-* SLEEP
+* WAKE-UP
+* en rises at 100 ns with the bias running. The common mode counts as settled once it stays
+* within 1 mV of its value at the end of the run.
 option reltol=1e-4
+let vdd_level = v(vdd)
+alter @ven[pwl] = [ 0 0 100n 0 102n $&vdd_level ]
+alter vfree dc=0
+alter rdc_p = 10k
+alter rdc_n = 10k
+tran 1n 4.1u
+let vcm_out = (v(out_p) + v(out_n))/2
+let points = length(vcm_out)
+let index = vector(points)
+let cm_final = vcm_out[points - 1]
+let cm_outside = abs(vcm_out - cm_final) gt 1e-3
+let cm_last = vecmax(cm_outside*index)
+let t_cm = time[cm_last + 1]
+
+* SLEEP
 alter ven dc=0
-alter ibias dc=0
+alter @ven[pwl] = [ 0 0 1 0 ]
+alter vbias_on dc=0
 op
 let ioff = -i(vdd)*1e9
 
@@ -87,12 +111,14 @@ let ugf_mhz = ac1.ugf/1e6
 let settle_ns = (tran1.t_settle - 100n)/1n
 let ipeak_ratio = tran1.i_peak/(op1.iq*1e-6)
 let ipeak_branch_ratio = tran1.i_peak/(op1.ibranch*1e-6)
+let cm_settle_ns = (tran2.t_cm - 100n)/1n
 echo "iq_ua = $&op1.iq"
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "settle_ns = $&settle_ns"
 echo "ipeak_ratio = $&ipeak_ratio"
 echo "ipeak_branch_ratio = $&ipeak_branch_ratio"
+echo "cm_settle_ns = $&cm_settle_ns"
 echo "ioff_na = $&ioff"
 .endc
 .end

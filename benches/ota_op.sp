@@ -16,16 +16,18 @@ einn inn 0 vol='vicm + (v(outp) - v(outn) - v(set))/2'
 xdut inp inn outp outn vocm ib en vdd 0 ota
 
 .control
-save outp outn inp inn
+save outp outn inp inn vocm
 set worst_margin = 1000
 set worst_gain = 1000
+set worst_offset = 0
 
-* The sleep switch and its inverter are left out, since they work in triode by design. Vdsat is
-* the PSP model's own vdss, which needs the schematic netlist for the device names.
+* The sleep switch and its inverter are left out, since they work in triode by design, and so is
+* the compensation capacitor. Vdsat is the PSP model's own vdss, which needs the schematic
+* netlist for the device names.
 foreach target -0.3 -0.2 -0.1 0 0.1 0.2 0.3
   alter vset dc = $target
   op
-  let margin = vector(53)
+  let margin = vector(54)
   let margin[0] = abs(@n.xdut.xref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xref.nsg13_lv_pmos[vdss])
   let margin[1] = abs(@n.xdut.xref_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xref_n.nsg13_lv_pmos[vdss])
   let margin[2] = abs(@n.xdut.xdiode_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xdiode_n.nsg13_lv_nmos[vdss])
@@ -78,8 +80,13 @@ foreach target -0.3 -0.2 -0.1 0 0.1 0.2 0.3
   let margin[49] = abs(@n.xdut.xtail_b2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtail_b2.nsg13_lv_nmos[vdss])
   let margin[50] = abs(@n.xdut.xcm_diode.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcm_diode.nsg13_lv_pmos[vdss])
   let margin[51] = abs(@n.xdut.xcm_copy.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcm_copy.nsg13_lv_pmos[vdss])
-  let margin[52] = abs(@n.xdut.xcm_sink.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcm_sink.nsg13_lv_nmos[vdss])
+  let margin[52] = abs(@n.xdut.xcm_drive.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcm_drive.nsg13_lv_pmos[vdss])
+  let margin[53] = abs(@n.xdut.xcm_sink.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcm_sink.nsg13_lv_nmos[vdss])
   let point_margin = vecmin(margin)*1000
+  let point_offset = abs((v(outp) + v(outn))/2 - v(vocm))*1000
+  if point_offset > $worst_offset
+    set worst_offset = "$&point_offset"
+  end
   if point_margin < $worst_margin
     set worst_margin = "$&point_margin"
   end
@@ -92,5 +99,6 @@ end
 
 echo "sat_margin_mv = $worst_margin"
 echo "gain_min_db = $worst_gain"
+echo "cm_offset_mv = $worst_offset"
 .endc
 .end

@@ -44,7 +44,7 @@ rdc_n dc_n vgn 1e9
 .nodeset v(xota.left)=0.33 v(xota.right)=0.33 v(xota.up_p)={vdd - 0.52} v(xota.up_n)={vdd - 0.52}
 .nodeset v(xota.adapt_a)={vdd - 0.33} v(xota.adapt_b)={vdd - 0.33} v(xota.casc_n)=0.56
 .nodeset v(xota.casc_p)={vdd - 0.68} v(xota.bias_n)=0.29 v(xota.cm_ctrl)=0.28
-.nodeset v(xota.cm_sense)={vdd - 0.45}
+.nodeset v(xota.cm_ref)={vdd - 0.59} v(xota.cm_error)={vdd - 0.59} v(xota.cm_comp)={vdd - 0.59}
 .ends stage
 
 vcm_a1 vocm_a1 0 dc {vdd/2} ac 0
@@ -154,7 +154,8 @@ foreach k 1 2 3
   * COMMON-MODE LOOP
   * The CMFB loop closes inside the cell, and its pair weighs vocm and the output common mode
   * alike, so the return ratio is T = H/(1 - H) from the response H of the output common
-  * mode to vocm.
+  * mode to vocm. This holds near the crossover. At low frequency the 0.3 % gain difference
+  * between the two inputs caps the estimate near 50 dB, though the integrating CMFB has far more.
   alter vcm_a$k acmag = 1
   alter vcm_b$k acmag = 1
   ac dec 20 10k 300meg

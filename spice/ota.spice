@@ -8,10 +8,10 @@ Xheader vdd_on sleep vdd vdd sg13_lv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=3
 * BIAS
 Xref ibias ibias vdd_on vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ 5 uA reference, 0.5 uA per um of width
 Xref_n bias_n ibias vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-Xdiode_n bias_n bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA diode, long for matching the CMFB tails
+Xdiode_n bias_n bias_n vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 uA diode, shaped like the CMFB tails
 Xref_cn casc_n ibias vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
 Xdiode_cn casc_n casc_n vss vss sg13_lv_nmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ W/L 1/20 lifts the gate so the sinks keep 0.21 to 0.25 V
-Xref_cp casc_p bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xref_cp casc_p bias_n vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 uA, shaped like its diode
 Xdiode_cp casc_p casc_p vdd_on vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ W/L 1/4 leaves the sources 0.2 to 0.27 V of Vsd
 
 * INPUT PAIR
@@ -49,38 +49,52 @@ Xrect_b_p adapt_b up_n vdd_on vdd sg13_lv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.2
 Xrect_b adapt_b adapt_b vdd_on vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ right minus 0.8 left, halved, into a W/L 1 diode
 
 * OUTPUT BRANCHES
-Xsource_p src_p up_p vdd_on vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA
-Xfixed_p src_p ibias vdd_on vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 uA that the CMFB sink takes back
+Xsource_p src_p up_p vdd_on vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ B = 3, 2 um fingers like its diode
+Xfixed_p src_p ibias vdd_on vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 uA, so the CMFB sinks stay on under mirror mismatch
 Xcasc_p_p outp casc_p src_p vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ short, weak inversion, gain set by the NMOS side
 Xcasc_n_p outp casc_n snk_p vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ L 4 for the best NMOS gm/gds, about 35
-Xsink_p snk_p left vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA, L 2 for output resistance
-Xcmfb_p snk_p cm_ctrl vss vss sg13_lv_nmos w=1.71u l=1u ng=1 as=0.5814p ad=0.5814p ps=4.1u pd=4.1u $ 1.5 uA at balance, ratio trimmed for vocm within 10 mV
-Xsource_n src_n up_n vdd_on vdd sg13_lv_pmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA
-Xfixed_n src_n ibias vdd_on vdd sg13_lv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 uA that the CMFB sink takes back
+Xsink_p snk_p left vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ B = 3, 2 um fingers like its diode
+Xcmfb_p snk_p cm_ctrl vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice cm_sink, takes back the fixed current
+Xsource_n src_n up_n vdd_on vdd sg13_lv_pmos w=6u l=1u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ B = 3, 2 um fingers like its diode
+Xfixed_n src_n ibias vdd_on vdd sg13_lv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2.5 uA, so the CMFB sinks stay on under mirror mismatch
 Xcasc_p_n outn casc_p src_n vdd sg13_lv_pmos w=24u l=0.5u ng=5 as=5.28p ad=5.28p ps=31u pd=31u $ short, weak inversion, gain set by the NMOS side
 Xcasc_n_n outn casc_n snk_n vss sg13_lv_nmos w=16u l=4u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ L 4 for the best NMOS gm/gds, about 35
-Xsink_n snk_n right vss vss sg13_lv_nmos w=6u l=2u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u $ B = 3, 6 uA, L 2 for output resistance
-Xcmfb_n snk_n cm_ctrl vss vss sg13_lv_nmos w=1.71u l=1u ng=1 as=0.5814p ad=0.5814p ps=4.1u pd=4.1u $ 1.5 uA at balance, ratio trimmed for vocm within 10 mV
+Xsink_n snk_n right vss vss sg13_lv_nmos w=6u l=2u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ B = 3, 2 um fingers like its diode
+Xcmfb_n snk_n cm_ctrl vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice cm_sink, takes back the fixed current
 
 * CMFB
-Xsense_a cm_sense outp deg_a1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for low Vgs, tail keeps margin at 0.42 V out
-Xref_a vdd_on vocm deg_a2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as the output side
+* The sense pairs work into an active load, so cm_error integrates the output common-mode
+* error on the compensation capacitor and the output common mode ends at vocm whatever the
+* output mirrors and the fixed sources mismatch. The zero resistor sets the loop's phase margin.
+Xsense_a cm_error outp deg_a1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ wide for low Vgs, 16 um2 for offset
+Xref_a cm_ref vocm deg_a2 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as the output side
 Xdeg_a deg_a1 deg_a2 vss rppd w=0.5u l=20u b=10 $ 115 kohm, senses +-0.3 V a side at ss_cold
-Xtail_a1 deg_a1 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-Xtail_a2 deg_a2 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-Xsense_b cm_sense outn deg_b1 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ wide for low Vgs, tail keeps margin at 0.42 V out
-Xref_b vdd_on vocm deg_b2 vss sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ same as the output side
+Xtail_a1 deg_a1 bias_n vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 uA, W/L 0.5 and 18 um2 for offset
+Xtail_a2 deg_a2 bias_n vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 uA, W/L 0.5 and 18 um2 for offset
+Xsense_b cm_error outn deg_b1 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ wide for low Vgs, 16 um2 for offset
+Xref_b cm_ref vocm deg_b2 vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ same as the output side
 Xdeg_b deg_b1 deg_b2 vss rppd w=0.5u l=20u b=10 $ 115 kohm, senses +-0.3 V a side at ss_cold
-Xtail_b1 deg_b1 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-Xtail_b2 deg_b2 bias_n vss vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
-Xcm_diode cm_sense cm_sense vdd_on vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 uA, sum of both output sides
-Xcm_copy cm_ctrl cm_sense vdd_on vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the sum
-Xcm_sink cm_ctrl cm_ctrl vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1 uA
+Xtail_b1 deg_b1 bias_n vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 uA, W/L 0.5 and 18 um2 for offset
+Xtail_b2 deg_b2 bias_n vss vss sg13_lv_nmos w=3u l=6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1 uA, W/L 0.5 and 18 um2 for offset
+Xcm_diode cm_ref cm_ref vdd_on vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 uA, 64 um2 because its mismatch is an offset
+Xcm_copy cm_error cm_ref vdd_on vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 2 uA, 64 um2 because its mismatch is an offset
+
+* CMFB DRIVER
+* Keep the driver at the current density of cm_diode, so cm_error rests at the level of cm_ref
+* and both halves of each sense pair see the same Vds. Any difference returns as an offset of
+* about 0.07 mV per mV.
+Xcm_drive cm_ctrl cm_error vdd_on vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.3 uA, small gate for a fast cm_error node
+Xcm_sink cm_ctrl cm_ctrl vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.3 uA
+Xzero cm_error cm_comp vss rppd w=0.5u l=20u b=10 $ 115 kohm, zero near 0.5 MHz
+* A PMOS capacitor to vdd_on, because an NMOS one at 0.8 V of gate bias leaks tens of nA at
+* ff_hot and moves the common mode by 2 mV.
+Xcomp vdd_on cm_comp vdd_on vdd sg13_lv_pmos w=40u l=10u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u $ about 3 pF in inversion
 
 * WIRING
 Xwire_outp outp vss cparasitic c=20f
 Xwire_outn outn vss cparasitic c=20f
 Xwire_ibias ibias vss cparasitic c=30f
 Xwire_cm_ctrl cm_ctrl vss cparasitic c=20f
+Xwire_cm_error cm_error vss cparasitic c=20f
 Xwire_vdd_on vdd_on vss cparasitic c=30f
 .ends ota
