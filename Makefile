@@ -6,9 +6,17 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CONFIG := signoff/cullalias.toml
 
-.PHONY: all sequencer cosim caps test signoff sim-tt clean
+.PHONY: all setup sequencer cosim caps views unit test signoff sim-tt clean
 
-all: sequencer cosim caps
+all: setup sequencer cosim caps
+
+# PYTHON PACKAGES
+setup: build/setup.done
+
+build/setup.done: requirements.txt
+	mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $<
+	touch $@
 
 # SEQUENCER GATE NETLIST
 # Minimum-size cells keep the sleep leakage in budget.
@@ -24,7 +32,6 @@ build/sequencer/sequencer_gates.spice: build/sequencer/sequencer.json scripts/ne
 	$(PYTHON) scripts/netlist_to_spice.py $< $(CELL_SPICE) --top sequencer --output $@
 
 sequencer: build/sequencer/sequencer_gates.spice
-	cmp -s $< spice/sequencer_gates.spice || cp $< spice/sequencer_gates.spice
 
 # SEQUENCER CO-SIMULATION IMAGE
 build/sequencer.vvp: benches/cosim/sequencer_cosim.sv rtl/sequencer.sv
@@ -35,14 +42,25 @@ build/sequencer.vvp: benches/cosim/sequencer_cosim.sv rtl/sequencer.sv
 cosim: build/sequencer.vvp
 
 # LADDER CAPACITORS
-caps:
-	$(PYTHON) scripts/design_ladder.py --check
+caps: build/ladder_caps.spice
 
-test: all
+build/ladder_caps.spice: scripts/design_ladder.py build/setup.done
+	$(PYTHON) scripts/design_ladder.py --check --output $@
+
+# COMMITTED VIEWS
+# signoff compares the committed copies with these builds.
+views: build/sequencer/sequencer_gates.spice build/ladder_caps.spice
+	cp build/sequencer/sequencer_gates.spice spice/sequencer_gates.spice
+	cp build/ladder_caps.spice spice/ladder_caps.spice
+
+# TESTS AND SIGN-OFF
+unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
+
+test: unit signoff
 
 sim-tt: all
 	signoff sim $(CONFIG) tone10k --corner tt

@@ -29,6 +29,8 @@ vtestn outn drvn dc 0 ac 0
 itestn vss outn dc 0 ac 0
 xwire_p outp vss cparasitic c=30f
 xwire_n outn vss cparasitic c=30f
+xload_p outp vss cap_cmim w=18u l=18u
+xload_n outn vss cap_cmim w=18u l=18u
 xpar_p vgp vss cparasitic c={cpar}
 xpar_n vgn vss cparasitic c={cpar}
 * The capacitive feedback passes no DC, so an ideal level shifter behind 1 Gohm holds each

@@ -1,0 +1,23 @@
+* Cullalias, bias start-up from sleep
+.param fin=10k ain=0
+.include spice/sequencer_gates.spice
+.include benches/include/filter_circuit.sp
+ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
+ren en_src en 200
+
+.save v(en) v(xdut.xbias.vcn)
+.control
+tran 0.2u 12u
+meas tran t_en when v(en)=0.55 rise=1
+let t_start = -1
+meas tran t_start when v(xdut.xbias.vcn)=0.3 rise=1
+* A core that never starts is reported with the whole span after en, so the row fails.
+if t_start > 0
+  let start_us = (t_start - t_en) * 1e6
+else
+  let start_us = (12u - t_en) * 1e6
+  echo "startup: the reference did not leave its zero-current state"
+end
+echo "start_us = $&start_us"
+.endc
+.end

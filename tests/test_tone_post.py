@@ -1,0 +1,89 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import tone_post  # noqa: E402
+
+CLOCK = 2e-6
+VALID = 1.98e-6
+
+
+def write_run(path, frequency, amplitude, second=0.0, phase=0.3, current=120e-6, drift=0.0):
+    time = np.arange(0, 400e-6, 50e-9)
+    tone = amplitude * np.sin(2 * math.pi * frequency * time + phase)
+    tone += second * np.sin(4 * math.pi * frequency * time + phase)
+    tone *= 1 + drift * (400e-6 - time) / 400e-6
+    outp = 0.6 + tone / 2
+    outn = 0.6 - tone / 2
+    supply = -current * np.ones_like(time)
+    with open(path, "w") as handle:
+        handle.write("time v(outp) v(outn) i(vdd)\n")
+        for row in zip(time, outp, outn, supply):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return tone_post.read_wrdata(str(path), ["time", "v(outp)", "v(outn)", "i(vdd)"])
+
+
+def test_gain_and_current_of_a_known_tone(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 10e3, 0.15)
+    figures = tone_post.measure(data, 10e3, 0.3, 2, 200e-6, CLOCK, VALID)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(120, rel=1e-6)
+    assert figures["period_diff_db"] < -150
+
+
+def test_sign_of_the_current_follows_the_supply(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 10e3, 0.15, current=-40e-6)
+    assert tone_post.measure(data, 10e3, 0.3, 2, 200e-6, CLOCK, VALID)["idd_ua"] == pytest.approx(-40)
+
+
+def test_distortion_of_a_known_second_harmonic(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 10e3, 0.3, second=0.003)
+    figures = tone_post.measure(data, 10e3, 0.3, 2, 200e-6, CLOCK, VALID)
+    assert figures["thd_db"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["gain_db"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_unsettled_capture_shows_in_the_period_change(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 10e3, 0.3, drift=0.01)
+    figures = tone_post.measure(data, 10e3, 0.3, 2, 200e-6, CLOCK, VALID)
+    assert -60 < figures["period_diff_db"] < -30
+
+
+def test_incoherent_tone_is_refused(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 10e3, 0.3)
+    with pytest.raises(tone_post.MeasurementError):
+        tone_post.measure(data, 11e3, 0.3, 2, 200e-6, CLOCK, VALID)
+
+
+def test_capture_past_the_run_is_refused(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 10e3, 0.3)
+    with pytest.raises(tone_post.MeasurementError):
+        tone_post.measure(data, 10e3, 0.3, 2, 300e-6, CLOCK, VALID)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(tone_post.MeasurementError):
+        tone_post.read_wrdata(str(tmp_path / "absent.dat"), ["time"])
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "tone.dat"
+    path.write_text("time v(outp) v(outn)\n0 0.6 0.6\n1e-9 0.6 oops\n")
+    with pytest.raises(tone_post.MeasurementError):
+        tone_post.read_wrdata(str(path), ["time", "v(outp)", "v(outn)"])
+
+
+def test_missing_column_fails(tmp_path):
+    path = tmp_path / "tone.dat"
+    path.write_text("time v(outp)\n" + "".join(f"{k}e-9 0.6\n" for k in range(20)))
+    with pytest.raises(tone_post.MeasurementError):
+        tone_post.read_wrdata(str(path), ["time", "v(outp)", "v(outn)"])
+
+
+def test_main_fails_on_missing_data(tmp_path, capsys):
+    assert tone_post.main(["--frequency", "10e3", "--data", str(tmp_path / "none.dat")]) == 1
+    assert "missing" in capsys.readouterr().err
