@@ -8,8 +8,9 @@ within 20 us of its enable.
 
 The OTA is a single-stage, fully differential class-AB amplifier. Adaptive biasing adds the
 rectified difference of the input-pair currents to a fixed tail, so large steps get far more
-output current than the quiescent bias, and a degenerated differential-difference pair gives
-continuous-time common-mode feedback. The switches are real sg13_lv devices (transmission gates
+output current than the quiescent bias. Continuous-time common-mode feedback comes from
+degenerated sense pairs whose error current is integrated on a compensation capacitor, so the
+output common mode sits within 3 mV of vocm. The switches are real sg13_lv devices (transmission gates
 where the signal passes, single NMOS at the virtual grounds) and every capacitor is a cap_cmim.
 
 ```
