@@ -80,6 +80,7 @@ let comp_edge_ns = (p1b_fall_10 - p1b_fall_90)*1e9
 let irun_ua = irun*1e6
 let ioff_na = ioff*1e9
 let comp_sleep_v = vecmin(comp_list)
+let comp_sleep_drop_mv = floor((vsup - comp_sleep_v)*1e6 + 0.5)/1000
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
 echo "delay_ns = $&delay_ns"
@@ -91,6 +92,7 @@ echo "comp_edge_ns = $&comp_edge_ns"
 echo "irun_ua = $&irun_ua"
 echo "ioff_na = $&ioff_na"
 echo "comp_sleep_v = $&comp_sleep_v"
+echo "comp_sleep_drop_mv = $&comp_sleep_drop_mv"
 echo "true_sleep_v = $&true_high"
 echo "both_high_v = $&both_high"
 .endc

@@ -6,7 +6,7 @@ ven en 0 0
 
 .save i(vdd) i(vinp) i(vinn)
 .control
-tran 0.5u 20u
+tran 0.5u 20u 0 0.1u
 meas tran i_vdd avg i(vdd) from=10u to=20u
 meas tran i_inp avg i(vinp) from=10u to=20u
 meas tran i_inn avg i(vinn) from=10u to=20u

@@ -2,12 +2,12 @@
 .param fin=10k ain=0
 .include spice/sequencer_gates.spice
 .include benches/include/filter_circuit.sp
-ven en_src 0 pwl(0 0 1u 0 1.005u {vdd})
+ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_src en 200
 
 .save v(en) v(xdut.xbias.vcn)
 .control
-tran 0.2u 12u
+tran 0.2u 16u 0 0.1u
 meas tran t_en when v(en)=0.55 rise=1
 let t_start = -1
 meas tran t_start when v(xdut.xbias.vcn)=0.3 rise=1
@@ -15,7 +15,7 @@ meas tran t_start when v(xdut.xbias.vcn)=0.3 rise=1
 if t_start > 0
   let start_us = (t_start - t_en) * 1e6
 else
-  let start_us = (12u - t_en) * 1e6
+  let start_us = (16u - t_en) * 1e6
   echo "startup: the reference did not leave its zero-current state"
 end
 echo "start_us = $&start_us"

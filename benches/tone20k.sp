@@ -2,12 +2,15 @@
 .param fin=20k ain=0.6
 .include spice/sequencer_cosim.spice
 .include benches/include/filter_circuit.sp
-ven en_src 0 pwl(0 0 2u 0 2.005u {vdd})
+ven en_src 0 pwl(0 0 6u 0 6.005u {vdd})
 ren en_src en 200
 
 .save v(outp) v(outn) i(vdd)
 .control
-tran 1u 300u
+* The sequencer's d_cosim would cut trtol to 1 and triple the timepoints; the analog
+* blocks get the usual 7.
+set xtrtol=7
+tran 1u 300u 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat v(outp) v(outn) i(vdd)

@@ -5,14 +5,14 @@
 
 * The first wake-up is followed by a burst that charges every integrator, 4 us of sleep and a
 * second wake-up, which is the one measured.
-ven en_src 0 pwl(0 0 0.5u 0 0.505u {vdd} 30u {vdd} 30.005u 0 {34u+en_delay} 0 {34.005u+en_delay} {vdd})
+ven en_src 0 pwl(0 0 4.5u 0 4.505u {vdd} 34u {vdd} 34.005u 0 {38u+en_delay} 0 {38.005u+en_delay} {vdd})
 ren en_src en 200
 
 .save v(en) v(ready) v(xdut.int_rst) v(xdut.vicm) v(vdd)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(outp) v(outn)
 .control
-tran 0.5u 56u 0 0.1u
-let half = v(vdd)[0] / 2
+tran 0.5u 60u 0 0.1u
+let half = vecmax(v(vdd)) / 2
 meas tran t_en when v(en)=0.55 rise=2
 meas tran t_release when v(xdut.int_rst)=0.55 fall=2
 meas tran t_ready when v(ready)=0.55 rise=2

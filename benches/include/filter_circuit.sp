@@ -2,7 +2,9 @@
 .param vin_cm={vdd/2}
 
 * SUPPLY AND CLOCK
-vdd vdd 0 {vdd}
+* The supply rises in 0.5 us with en low, so every deck starts from power-up and en may rise
+* two clock periods later.
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 * The chip's clock line: 5 ns edges behind 200 ohm, with the wire's 0.5 pF.
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rclk clk_src clk 200
