@@ -63,7 +63,7 @@ signoff: all
 test: unit signoff
 
 sim-tt: all
-	signoff sim $(CONFIG) tone10k --corner tt
+	signoff sim $(CONFIG) tone10k --corner tt --samples 0
 
 clean:
 	rm -rf build

@@ -86,8 +86,7 @@ Xcm_copy cm_error cm_ref vdd_on vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.72p ad=2.72
 Xcm_drive cm_ctrl cm_error vdd_on vdd sg13_lv_pmos w=1.2u l=2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ 1.3 uA, small gate for a fast cm_error node
 Xcm_sink cm_ctrl cm_ctrl vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.3 uA
 Xzero cm_error cm_comp vss rppd w=0.5u l=20u b=10 $ 115 kohm, zero near 0.5 MHz
-* A MIM capacitor, because a MOS one leaks at ff_hot and the PMOS one stalled the whole-circuit
-* transient at clock edges.
+* A MIM capacitor, so the integrating node sees no gate leakage at ff_hot.
 Xcomp cm_comp vdd_on cap_cmim w=57.8u l=57.8u $ 5 pF, 62 degrees of common-mode margin at ff_hot
 
 * WIRING

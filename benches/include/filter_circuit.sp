@@ -1,4 +1,8 @@
 .include spice/cullalias.spice
+
+* KLU, because the default sparse solver stopped the whole circuit on clock edges with "timestep
+* too small". The noise bench keeps the default, since KLU breaks .noise.
+.options klu
 .param vin_cm={vdd/2}
 
 * SUPPLY AND CLOCK
