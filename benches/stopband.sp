@@ -1,5 +1,6 @@
 * Cullalias, 100k tone at full scale from wake-up
-.param fin=100k ain=0.6
+.param fin=100k ain=0.3
+* ain is the differential peak, 0.3 V for the 0.6 Vpp full scale.
 .include spice/sequencer_cosim.spice
 .include benches/include/filter_circuit.sp
 ven en_src 0 pwl(0 0 6u 0 6.005u {vdd})

@@ -95,8 +95,10 @@ def measure(data, frequency, amplitude, periods, start, clock_period, valid_offs
     figures = {"out_amplitude_v": float(last[1])}
     figures["gain_db"] = 20 * math.log10(last[1] / amplitude)
     if previous is not None:
+        # Against the input amplitude, because a leftover transient scales with full scale and
+        # not with a tone that the filter attenuates.
         change = np.sqrt(np.mean((output[-1] - output[-2]) ** 2)) * math.sqrt(2)
-        figures["period_diff_db"] = 20 * math.log10(max(change, 1e-15) / last[1])
+        figures["period_diff_db"] = 20 * math.log10(max(change, 1e-15) / amplitude)
     if per_period >= 6:
         figures["thd_db"] = thd_db(last)
     if "i(vdd)" in data:

@@ -3,8 +3,8 @@
 .include spice/sequencer_gates.spice
 .include benches/include/filter_circuit.sp
 
-* The first wake-up is followed by a burst that charges every integrator, 4 us of sleep and a
-* second wake-up, which is the one measured.
+* The first wake-up is followed by a burst at twice full scale (ain is the differential peak)
+* that charges every integrator, 4 us of sleep and a second wake-up, which is the one measured.
 ven en_src 0 pwl(0 0 4.5u 0 4.505u {vdd} 34u {vdd} 34.005u 0 {38u+en_delay} 0 {38.005u+en_delay} {vdd})
 ren en_src en 200
 

@@ -87,3 +87,10 @@ def test_missing_column_fails(tmp_path):
 def test_main_fails_on_missing_data(tmp_path, capsys):
     assert tone_post.main(["--frequency", "10e3", "--data", str(tmp_path / "none.dat")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_settling_is_judged_against_full_scale(tmp_path):
+    data = write_run(tmp_path / "tone.dat", 100e3, 0.003, drift=0.01)
+    figures = tone_post.measure(data, 100e3, 0.3, 2, 200e-6, CLOCK, VALID)
+    assert figures["gain_db"] == pytest.approx(-40, abs=0.2)
+    assert -120 < figures["period_diff_db"] < -70

@@ -1,25 +1,38 @@
-# Whole-circuit decks stopped on clock edges
+# Whole-circuit decks stop on clock edges
 
-After the integrating CMFB went in, the whole-circuit decks stopped with "Timestep too small"
-on clock edges: tone10k at 63 to 113 us depending on the mismatch sample, stopband at 73 us,
-wakeup 1.5 ns into a falling edge at 6 to 26 us, and the start-up deck at ff_hot. The sleeping
-operating point also failed at ss_cold and ff_hot, with every node NaN.
+The whole-circuit decks stop with "Timestep too small" (step 1e-19 s, "trouble with node clk",
+"inp" or "cause unrecorded") on clock edges. In the tone decks the stop is exactly at the start
+of a rising clk edge, between 63 and 123 us, and in the gate-level decks 1.5 to 9 ns into an edge.
+A run is deterministic, so the same deck, corner and seed stops at the same time again, but any
+change of options, stop time or circuit moves the stop to another edge. The sleeping operating
+point also failed at ss_cold and ff_hot, with every node NaN.
 
-We first took the OTA's MOS compensation capacitor for the cause, because one wakeup run passed
-with a cap_cmim in its place. A second run with the cap_cmim stopped as well, so that was chance.
-The capacitor stays a cap_cmim (5 pF, 57.8 um), since it does not leak. With 3 pF the common-mode
-margin in INT3's hold phase was 53.9 degrees at ff_hot, 4 pF gave 59.0 and 5 pF gives 62.4.
+What was tried, each on a copy of a run folder that had stopped:
+- Tolerances and solver: cshunt=1e-16 and 1e-15, a 0.1 us step limit, KLU, gmin=1e-10 and
+  1e-15, trap, maxord=1, itl4=40 and 100, chgtol=1e-16 and 1e-13, vntol=1e-5 and 1e-4 with
+  abstol=1e-10 and 1e-9, reltol=3e-4 and 1e-5. Some got one run past its stop, and every one
+  stopped again on a later edge or in another run.
+- Smooth clock: a clk source with no breakpoints (tanh of a sine) still stopped.
+- Circuit: ideal resistors in place of every rppd still stopped, and so did the OTA with a MIM
+  compensation capacitor in place of the PMOS one.
+- Blocks alone, 1 ms of clock with the same source: clkgen with its rppd delay resistors stopped
+  at 113 and 145 us, and ran through with the delay built from long-channel inverters. The
+  sequencer's gate netlist alone stopped at 0.2 us of the supply ramp, and at 63 to 465 us with
+  the supply on, under every option set above. Each group of its cells (the flops, the
+  clock-gating cell, the gates) ran 1 ms on its own. The co-simulation view ran 1 ms.
 
-Three changes made the decks run through, each tried on the tone10k deck of mismatch sample 1,
-which stopped at 63 us:
-- cshunt=1e-15 beside rshunt=1e12. With 1e-16 the run still stopped.
-- A 0.1 us limit on the time step. This alone also got past 63 us.
-- The supply ramps up in 0.5 us with en low, so the operating point is the trivial one at 0 V and
-  the decks start from power-up, which the port table asks for anyway. en rises two clock
-  periods after the ramp.
+What stays in the design and the decks:
+- clkgen's delays are long-channel inverters into the MIM capacitors (8 ns at every corner).
+- The supply ramps up in 0.5 us with en low, which fixed the sleeping operating point; en rises
+  two clock periods later, as the port table asks.
+- rshunt=1e12, cshunt=1e-15, vntol=1e-5 and abstol=1e-10 for every deck, a 0.1 us step limit
+  and KLU in the whole-circuit decks.
+- The tone decks set xtrtol=7, because the sequencer's d_cosim made ngspice cut trtol to 1,
+  which roughly doubled the time of a tone deck.
 
-The sequencer's d_cosim made ngspice cut trtol to 1 for the whole circuit, which roughly doubled
-the time of a tone deck. The tone decks set xtrtol=7, the usual value for analog circuits.
+The cause is not found. It needs only the kit's sg13_lv devices through OSDI (PSP 103) and a
+clocked netlist of some size, so the next step is a reduced case of kit cells for the kit's own
+issue list. The rows whose deck stops stand in signoff/pending with the time of the stop.
 
-Runs: tone10k at tt, mismatch sample 1, to 66 us, in ngspice on a copy of the signoff run folder;
-wakeup, startup and sleep at all three corners (signoff sim).
+Runs: signoff sim of each whole-circuit deck, and ngspice on copies of its run folder; the block
+decks above at ss_cold and ff_hot.
