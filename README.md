@@ -31,7 +31,35 @@ where the signal passes, single NMOS at the virtual grounds) and every capacitor
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim` runs of the schematic (kit devices with junction
+areas and estimated wire loads) on 2026-12-23, one run per bench and corner, worst of tt, ss_cold
+and ff_hot unless a corner is named. None of them is extracted or from a model, and noise is an
+estimate. `signoff run` ends OPEN: everything unmet, unmeasured or not built is listed in
+`signoff/pending`.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| stopband | at least 35 dB at tt | 38.5 dB | stopband, tt, at twice full scale before the deck's amplitude was corrected |
+| gain_20k | within 0.5 dB | -0.06 dB at 0.6 V peak, ideal -0.10 dB | tone20k, tt, at twice full scale before the correction |
+| gain_10k, thd, active_current | 0.5 dB, -60 dB, 250 uA | not measured at full scale yet | tone10k |
+| noise | at most 106 uV | 205 uV at ff_hot (estimate) | noise |
+| dynamic_range | at least 66 dB | 60.3 dB at ff_hot (estimate) | noise |
+| wake_time | at most 20 us | 15.0 us | wakeup |
+| wake_cm | at most 10 mV | 2.4 mV at ff_hot | wakeup |
+| wake_cm_mismatch | at most 10 mV, 10 samples | 5.0 mV in the five samples that ran through | wakeup, tt, mismatch |
+| startup | at most 10 us | 2.7 ns at ss_cold | startup |
+| sleep_current | at most 1 uA at ff_hot | 0.38 uA | sleep, ff_hot |
+| pm_dm | at least 55 deg | 64.8 deg at ff_hot | stability |
+| pm_cm | at least 55 deg | 62.4 deg at ff_hot | stability |
+| ota_saturation (own) | at least 0 mV | 21.7 mV at ff_hot | ota_op |
+| tgate_ron (own) | at most 5000 ohm | 3318 ohm at ss_cold | tgate |
+| sleep_complements (own) | at most 50 mV | 0 mV | clkgen |
+| vicm_at_release (own) | at most 1 mV at ss_cold | 0.28 mV in three of four clk phases | wakeup, ss_cold |
+
+The whole-circuit decks often stop in ngspice with "timestep too small" on a clock edge, and
+the tone decks at ss_cold also stop on a time reversal in the Icarus co-simulation. The note on
+clock-edge stalls in doc/notes lists what was tried. The model, the sequencer's own benches and
+flow, the OTA layout and the overload bench are not built yet.
 
 ## Ports
 
