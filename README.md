@@ -31,23 +31,28 @@ where the signal passes, single NMOS at the virtual grounds) and every capacitor
 
 ## Results
 
-The figures below come from `signoff sim` runs of the schematic (kit devices with junction
-areas and estimated wire loads) on 2026-12-23, one run per bench and corner, worst of tt, ss_cold
-and ff_hot unless a corner is named. None of them is extracted or from a model, and noise is an
-estimate. `signoff run` ends OPEN: everything unmet, unmeasured or not built is listed in
-`signoff/pending`.
+The figures below are of the schematic (kit devices with junction areas and estimated wire
+loads), worst of tt, ss_cold and ff_hot unless a corner is named. Those marked "signoff run" come
+from the whole run of 2026-12-23 on commit 5e425b1, the others from `signoff sim` runs of one
+bench and corner on the same day. None of them is extracted or from a model, and noise is an
+estimate. That whole run ended SIGNOFF FAIL, because the start-up deck stopped at ss_cold and so
+its fault could not be judged. Both now stand in `signoff/pending` with the other unmet,
+unmeasured and unbuilt items, and the whole run has not been repeated since.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| stopband | at least 35 dB at tt | 38.5 dB | stopband, tt, at twice full scale before the deck's amplitude was corrected |
-| gain_20k | within 0.5 dB | -0.06 dB at 0.6 V peak, ideal -0.10 dB | tone20k, tt, at twice full scale before the correction |
-| gain_10k, thd, active_current | 0.5 dB, -60 dB, 250 uA | not measured at full scale yet | tone10k |
+| stopband | at least 35 dB at tt | 44.5 dB | stopband, tt, signoff run |
+| gain_20k | within 0.5 dB | 0.056 dB at tt; ss_cold and ff_hot stop | tone20k, signoff run |
+| gain_10k | within 0.5 dB | 0.002 dB at tt and ff_hot; ss_cold stops | tone10k, signoff run |
+| thd | at most -60 dB | -90.3 dB at ff_hot; ss_cold stops | tone10k, signoff run |
+| thd_mismatch | at most -60 dB, 5 samples | -91.7 dB | tone10k, tt, signoff run |
+| active_current | at most 250 uA at tt | 150 uA | tone10k, tt, signoff run |
 | noise | at most 106 uV | 205 uV at ff_hot (estimate) | noise |
 | dynamic_range | at least 66 dB | 60.3 dB at ff_hot (estimate) | noise |
 | wake_time | at most 20 us | 15.0 us | wakeup |
 | wake_cm | at most 10 mV | 2.4 mV at ff_hot | wakeup |
 | wake_cm_mismatch | at most 10 mV, 10 samples | 5.0 mV in the five samples that ran through | wakeup, tt, mismatch |
-| startup | at most 10 us | 2.7 ns at ss_cold | startup |
+| startup | at most 10 us | 2.3 ns at tt; ss_cold stops in the supply ramp | startup |
 | sleep_current | at most 1 uA at ff_hot | 0.38 uA | sleep, ff_hot |
 | pm_dm | at least 55 deg | 64.8 deg at ff_hot | stability |
 | pm_cm | at least 55 deg | 62.4 deg at ff_hot | stability |
