@@ -36,3 +36,7 @@ issue list. The rows whose deck stops stand in signoff/pending with the time of 
 
 Runs: signoff sim of each whole-circuit deck, and ngspice on copies of its run folder; the block
 decks above at ss_cold and ff_hot.
+
+The whole run of 2026-12-23 also lost the start-up deck at ss_cold, which stopped at 0.15 us in
+the supply ramp under vntol=1e-5 and abstol=1e-10. Earlier runs of the same deck with the default
+tolerances ran through at every corner.
