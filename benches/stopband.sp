@@ -8,7 +8,7 @@ ren en_src en 200
 
 .save v(outp) v(outn) i(vdd)
 .control
-* The sequencer's d_cosim would cut trtol to 1 and triple the timepoints; the analog
+* The sequencer's d_cosim would cut trtol to 1 and double the time of the run; the analog
 * blocks get the usual 7.
 set xtrtol=7
 tran 1u 220u 0 0.1u

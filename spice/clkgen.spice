@@ -27,7 +27,7 @@ xn_phase1_q phase1_q phase1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34
 * PHASE 1 DELAY
 * A long-channel inverter into a MIM capacitor, because the rppd resistor that set this delay made
 * the whole-circuit transient stop on clock edges.
-xp_slow1 delay1 phase1_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay1 sets 8 ns at every corner
+xp_slow1 delay1 phase1_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay1 sets 7.6 to 9.0 ns over the corners
 xn_slow1 delay1 phase1_b vss vss sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, twice the PMOS length for equal edges
 xc_delay1 delay1 vss cap_cmim w=10u l=10u   $ about 160 fF
 xp_delay1_b delay1_b delay1 vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
@@ -67,7 +67,7 @@ xp_phase2_q phase2_q phase2_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.
 xn_phase2_q phase2_q phase2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of a driver and the delay
 
 * PHASE 2 DELAY
-xp_slow2 delay2 phase2_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay2 sets 8 ns at every corner
+xp_slow2 delay2 phase2_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay2 sets 7.6 to 9.0 ns over the corners
 xn_slow2 delay2 phase2_b vss vss sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, twice the PMOS length for equal edges
 xc_delay2 delay2 vss cap_cmim w=10u l=10u   $ about 160 fF
 xp_delay2_b delay2_b delay2 vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
