@@ -22,11 +22,13 @@ What was tried, each on a copy of a run folder that had stopped:
   clock-gating cell, the gates) ran 1 ms on its own. The co-simulation view ran 1 ms.
 
 What stays in the design and the decks:
-- clkgen's delays are long-channel inverters into the MIM capacitors (8 ns at every corner).
+- clkgen's delays are long-channel inverters into the MIM capacitors (7.6 to 9.0 ns over the
+  corners, clkgen bench).
 - The supply ramps up in 0.5 us with en low, which fixed the sleeping operating point; en rises
   two clock periods later, as the port table asks.
-- rshunt=1e12, cshunt=1e-15, vntol=1e-5 and abstol=1e-10 for every deck, a 0.1 us step limit
-  and KLU in the whole-circuit decks.
+- rshunt=1e12, cshunt=1e-15, vntol=1e-5 and abstol=1e-10 for every deck, and a 0.1 us step
+  limit in the whole-circuit decks. These made the stops rarer in the runs above, not absent.
+- KLU in the whole-circuit decks, for speed only (about a fifth off a tone deck).
 - The tone decks set xtrtol=7, because the sequencer's d_cosim made ngspice cut trtol to 1,
   which roughly doubled the time of a tone deck.
 
