@@ -5,10 +5,11 @@ CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CONFIG := signoff/cullalias.toml
+OSDI := $(KIT)/libs.tech/ngspice/osdi
 
-.PHONY: all setup sequencer cosim caps views unit test signoff sim-tt clean
+.PHONY: all setup sequencer cosim caps psp103 views unit test signoff sim-tt clean
 
-all: setup sequencer cosim caps
+all: setup sequencer cosim caps psp103
 
 # PYTHON PACKAGES
 setup: build/setup.done
@@ -46,6 +47,23 @@ caps: build/ladder_caps.spice
 
 build/ladder_caps.spice: scripts/design_ladder.py build/setup.done
 	$(PYTHON) scripts/design_ladder.py --check --output $@
+
+# LIMITED PSP103
+# The kit's PSP103 with Newton limiting on its terminal voltages, for runs outside signoff. Its
+# start-up file loads it in place of the kit's psp103.osdi, because ngspice keeps the first
+# library that defines psp103va.
+psp103: build/psp103/.spiceinit
+
+build/psp103/psp103.osdi: sim/psp103-limit.patch
+	rm -rf build/psp103/source
+	mkdir -p build/psp103
+	cp -r $(KIT)/libs.tech/verilog-a/psp103 build/psp103/source
+	patch -s -p1 -d build/psp103/source < $<
+	openvaf-r -D__NGSPICE__ --target_cpu generic -o $@ build/psp103/source/psp103.va
+
+build/psp103/.spiceinit: build/psp103/psp103.osdi
+	printf '%s\n' "set num_threads=1" "osdi '$(abspath $<)'" \
+	  "osdi '$(OSDI)/psp103_nqs.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" "osdi '$(OSDI)/mosvar.osdi'" > $@
 
 # COMMITTED VIEWS
 # signoff compares the committed copies with these builds.
