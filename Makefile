@@ -6,7 +6,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CONFIG := signoff/cullalias.toml
 
-.PHONY: all setup sequencer cosim caps views unit test signoff sim-tt clean
+.PHONY: all setup sequencer cosim caps views unit test signoff sim-tt crossings clean
 
 all: setup sequencer cosim caps
 
@@ -64,6 +64,12 @@ test: unit signoff
 
 sim-tt: all
 	signoff sim $(CONFIG) tone10k --corner tt --samples 0
+
+# CROSSING CORNERS
+# Outside CI: the short block benches once at each crossing of the supply, temperature and
+# passive ranges. Logs go to build/crossings.
+crossings: all
+	sh crossings/run.sh
 
 clean:
 	rm -rf build
