@@ -156,9 +156,11 @@ def measure(data, frequency, amplitude, overload_end, clock, valid, sample_at,
     # The ideal starts from the reset state at the release and gets the same input samples, so
     # the filter's own transient after the amplitude step is not counted as an error. What stays
     # after the step is a steady tone (the circuit's small gain and phase error against the ideal,
-    # allowed up to the gain limit) and the decay of the overload. A least-squares fit of that tone,
-    # a DC offset and the ladder's three free modes over the whole full-scale part takes the tone
-    # out, and the recovery is read on what is left, sample by sample.
+    # allowed up to the gain limit) and a decay, that of the overload together with the step of
+    # that small linear error. A least-squares fit of the tone, a DC offset and the ladder's three
+    # free modes over the whole full-scale part takes the tone out, and the recovery is read on
+    # what is left, sample by sample. This needs only a few clock periods past the recovery, where
+    # a THD window would need a whole tone period.
     ideal_states = ladder.run(inputs, first)
     ideal = ideal_states[:, 2]
     error = output - ideal
