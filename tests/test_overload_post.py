@@ -132,6 +132,12 @@ def test_release_is_the_falling_edge():
     assert overload_post.release_time(time, reset) == pytest.approx(17.05e-6, abs=0.1e-6)
 
 
+def test_release_is_the_last_fall_of_the_reset():
+    time = np.arange(0, 30e-6, 0.1e-6)
+    reset = np.where(((time > 1e-6) & (time < 5.05e-6)) | ((time > 7e-6) & (time < 17.05e-6)), 1.2, 0.0)
+    assert overload_post.release_time(time, reset) == pytest.approx(17.05e-6, abs=0.1e-6)
+
+
 def test_reset_never_released_fails():
     time = np.arange(0, 30e-6, 0.1e-6)
     with pytest.raises(MeasurementError, match="released"):
