@@ -7,7 +7,7 @@ CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/l
 CONFIG := signoff/cullalias.toml
 OSDI := $(KIT)/libs.tech/ngspice/osdi
 
-.PHONY: all setup sequencer cosim caps psp103 views unit test signoff sim-tt clean
+.PHONY: all setup sequencer cosim caps psp103 views unit test signoff sim-tt crossings clean
 
 all: setup sequencer cosim caps psp103
 
@@ -82,6 +82,12 @@ test: unit signoff
 
 sim-tt: all
 	signoff sim $(CONFIG) tone10k --corner tt --samples 0
+
+# CROSSING CORNERS
+# Outside CI: the short block benches once at each crossing of the supply, temperature and
+# passive ranges. Logs go to build/crossings.
+crossings: all
+	sh crossings/run.sh
 
 clean:
 	rm -rf build
