@@ -22,7 +22,15 @@ import design_ladder as ladder  # noqa: E402
 FULL_SCALE_RMS = 0.6 / (2 * math.sqrt(2))
 PROBE_SIDE_UM = 25.8
 PROBE_FREQ = 1e6
-VICM = 0.28
+BIAS_RUN_US = 8
+
+# Bands of the white and flicker fit. Flicker dominates the first by more than 10 dB at every
+# corner, and the second lies above the band edge but far below every loop bandwidth. Below
+# the first band the stages' 1 Gohm DC paths shape the spectrum, which the switched circuit
+# does not have, so the fit stands in for the spectrum there.
+FLICKER_BAND = (200.0, 2000.0)
+WHITE_BAND = (20e3, 200e3)
+FIT_ROUNDS = 5
 
 # STAGES
 # name, integrator, output of .noise, switched capacitors whose charge the virtual ground moves
@@ -31,7 +39,11 @@ STAGES = [
     ("int2", "i2", "v(g2p,g2n)", ("c12", "c32")),
     ("int3", "v3", "v(g3p,g3n)", ("c23", "c33")),
 ]
-HOLD = ("hold3", "v(ohp,ohn)")
+# The hold stage is read at its virtual ground too, and carried to the output by the measured
+# ratio of the two spectra in WHITE_BAND. At its floating output, .noise integrates the input
+# pair's gate-current shot noise into a 1/f^2 rise that a 1 us hold phase does not have; that
+# charge is about 1 % of the kT/C charge of the smallest branch at ff_hot.
+HOLD = ("hold3", "v(ghp,ghn)", "v(ohp,ohn)")
 
 
 class NoiseError(RuntimeError):
@@ -76,6 +88,33 @@ def band_power(freq, density, gain, low, high):
     return float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(grid)))
 
 
+def split_flicker(freq, density):
+    """Flicker and white parts of a closed-loop spectrum, as two densities.
+
+    The OTA's input noise is fitted as K/f + W, with K from FLICKER_BAND and W from WHITE_BAND.
+    Both parts pass the same loop, so each frequency's power is shared out in the ratio of the
+    fit. Below FLICKER_BAND the fit itself is returned.
+    """
+    freq = np.asarray(freq, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    low = (freq >= FLICKER_BAND[0]) & (freq <= FLICKER_BAND[1])
+    mid = (freq >= WHITE_BAND[0]) & (freq <= WHITE_BAND[1])
+    if low.sum() < 3 or mid.sum() < 3:
+        raise NoiseError(f"spectrum covers {freq[0]:g} to {freq[-1]:g} Hz, too little for the flicker and white fit")
+    white = float(np.median(power[mid]))
+    coefficient = 0.0
+    for _ in range(FIT_ROUNDS):
+        coefficient = float(np.median(freq[low] * (power[low] - white)))
+        white = float(np.median(power[mid] - coefficient / freq[mid]))
+    if not (coefficient > 0 and white > 0):
+        raise NoiseError(f"flicker fit {coefficient:.3g} V^2 and white fit {white:.3g} V^2/Hz are not both positive")
+    share = (coefficient / freq) / (coefficient / freq + white)
+    below = freq < FLICKER_BAND[0]
+    flicker = np.where(below, coefficient / freq, power * share)
+    rest = np.where(below, white, power * (1 - share))
+    return np.sqrt(flicker), np.sqrt(rest)
+
+
 def ota_power(freq, density, gain, f_pass=ladder.F_PASS, f_sample=ladder.F_SAMPLE):
     """In-band output power of one OTA's input noise seen through its noise gain.
 
@@ -101,6 +140,21 @@ def noise_gain(result, integrator, switched, cap_factor):
     return gain
 
 
+def hold_gain(ground, output):
+    """Flat noise gain from the hold stage's virtual ground to its output, in WHITE_BAND."""
+    freq, density = ground
+    freq_out, density_out = output
+    if len(freq) != len(freq_out) or np.any(freq != freq_out):
+        raise NoiseError("the hold stage's two spectra have different frequencies")
+    band = (freq >= WHITE_BAND[0]) & (freq <= WHITE_BAND[1])
+    if band.sum() < 3:
+        raise NoiseError(f"spectrum covers {freq[0]:g} to {freq[-1]:g} Hz, not the white band")
+    ratio = float(np.median(density_out[band] / np.maximum(density[band], 1e-30)))
+    if not 0.5 < ratio < 5:
+        raise NoiseError(f"hold stage output over virtual ground is {ratio:.3g}, not a feedback factor")
+    return lambda f: ratio * np.ones_like(f)
+
+
 def dynamic_range_db(noise):
     if not noise > 0:
         raise NoiseError(f"noise {noise!r} V is not positive")
@@ -109,13 +163,47 @@ def dynamic_range_db(noise):
 
 # SIMULATION
 
-def write_deck(path, header, netlist, vdd):
+def write_bias_deck(path, header, vdd):
+    """Start-up of the bias block, which gives the OTAs' current and the common modes."""
+    lines = [
+        "Cullalias bias at this corner",
+        f".include {header}",
+        f".include {ROOT / 'spice' / 'bias.spice'}",
+        f".param vdd={vdd}",
+        "vdd vdd 0 {vdd}",
+        "vbias_en bias_en 0 pulse(0 {vdd} 1u 5n 5n 1 2)",
+        "vrst rst 0 0",
+        "xbias bias_en rst ib1 ib2 ib3 vocm vicm vdd 0 bias",
+        "vsense vdd load1 0",
+    ]
+    for index in (1, 2, 3):
+        source = "load1" if index == 1 else "vdd"
+        lines.append(f"xload{index} ib{index} ib{index} {source} vdd sg13_lv_pmos w=19.2u l=8u ng=6 "
+                     "as=4.608p ad=3.648p ps=28.48u pd=21.48u")
+    lines += [
+        ".control",
+        "set num_threads=1",
+        f"tran 20n {BIAS_RUN_US}u",
+        "let last = length(time) - 1",
+        "let ibias = vsense#branch[last]",
+        "let vocm_level = v(vocm)[last]",
+        "let vicm_level = v(vicm)[last]",
+        "echo \"ibias = $&ibias\"",
+        "echo \"vocm = $&vocm_level\"",
+        "echo \"vicm = $&vicm_level\"",
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_deck(path, header, netlist, vdd, bias):
     lines = [
         "Cullalias OTA noise in each phase",
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'spice' / 'ladder_caps.spice'}",
-        f".param vdd={vdd} vicm={VICM}",
+        f".param vdd={vdd} ibias={bias['ibias']:.6g} vocm={bias['vocm']:.6g} vicm={bias['vicm']:.6g}",
         f".include {ROOT / 'benches' / 'include' / 'noise_stages.sp'}",
         ".control",
         "set num_threads=1",
@@ -123,7 +211,8 @@ def write_deck(path, header, netlist, vdd):
         "let probe_c = abs(i(vprobe))/(2*pi*frequency)",
         "echo \"probe_c = $&probe_c\"",
     ]
-    outputs = [(name, node) for name, _, node, _ in STAGES] + [HOLD]
+    outputs = [(name, node) for name, _, node, _ in STAGES]
+    outputs += [(HOLD[0], HOLD[1]), (f"{HOLD[0]}_out", HOLD[2])]
     for index, (name, node) in enumerate(outputs):
         lines += [
             f"noise {node} vstim dec 20 1 1g",
@@ -134,18 +223,31 @@ def write_deck(path, header, netlist, vdd):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_ngspice(deck, work):
-    log = work / "noise.log"
+def run_ngspice(deck, work, names):
+    """Run one deck and return the figures that it echoes under names."""
+    log = deck.with_suffix(".log")
     with log.open("w") as handle:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=900).returncode
     text = log.read_text()
     if status != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         raise NoiseError(f"ngspice failed (exit {status}), see {log}")
+    return parse_figures(text, names, log)
+
+
+def parse_figures(text, names, source):
+    figures = {}
     for line in text.splitlines():
-        if line.startswith("probe_c = "):
-            return float(line.split("=")[1])
-    raise NoiseError(f"{log}: no probe_c line")
+        match = re.match(r"^(\w+) = (\S+)\s*$", line)
+        if match and match.group(1) in names:
+            try:
+                figures[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise NoiseError(f"{source}: {line.strip()!r} is not a number") from None
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise NoiseError(f"{source}: no line for {', '.join(missing)}")
+    return figures
 
 
 def estimate(work, temp_c, probe_c):
@@ -153,11 +255,15 @@ def estimate(work, temp_c, probe_c):
     cap_factor = probe_c / ladder.mim_value(PROBE_SIDE_UM)
     ktc, _ = ladder.ktc_noise(result, temp=temp_c + 273.15, cap_factor=cap_factor)
     terms = {"ktc": ktc ** 2}
-    for name, integrator, _, switched in STAGES:
+    gains = {name: noise_gain(result, integrator, switched, cap_factor)
+             for name, integrator, _, switched in STAGES}
+    gains[HOLD[0]] = hold_gain(read_spectrum(work / f"{HOLD[0]}.dat"),
+                               read_spectrum(work / f"{HOLD[0]}_out.dat"))
+    for name, gain in gains.items():
         freq, density = read_spectrum(work / f"{name}.dat")
-        terms[name] = ota_power(freq, density, noise_gain(result, integrator, switched, cap_factor))
-    freq, density = read_spectrum(work / f"{HOLD[0]}.dat")
-    terms[HOLD[0]] = ota_power(freq, density, lambda f: np.ones_like(f))
+        flicker, white = split_flicker(freq, density)
+        terms[f"{name}_white"] = ota_power(freq, white, gain)
+        terms[f"{name}_flicker"] = ota_power(freq, flicker, gain)
     total = math.sqrt(sum(terms.values()))
     return total, terms, cap_factor
 
@@ -175,13 +281,19 @@ def main(argv=None):
         print(f"noise: {missing} is not set", file=sys.stderr)
         return 2
     try:
+        bias_deck = work / "bias.sp"
+        write_bias_deck(bias_deck, header, vdd)
+        bias = run_ngspice(bias_deck, work, ("ibias", "vocm", "vicm"))
+        if not 0.5e-6 < bias["ibias"] < 50e-6:
+            raise NoiseError(f"bias current {bias['ibias']:.3g} A: the bias block did not start")
         deck = work / "noise.sp"
-        write_deck(deck, header, netlist, vdd)
-        probe_c = run_ngspice(deck, work)
+        write_deck(deck, header, netlist, vdd, bias)
+        probe_c = run_ngspice(deck, work, ("probe_c",))["probe_c"]
         total, terms, cap_factor = estimate(work, temp_c, probe_c)
     except (NoiseError, subprocess.TimeoutExpired) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
+    print(f"ibias_ua = {bias['ibias'] * 1e6:.3f}")
     print(f"cap_factor = {cap_factor:.4f}")
     for name, power in terms.items():
         print(f"{name}_uv = {math.sqrt(power) * 1e6:.2f}")

@@ -1,14 +1,28 @@
-OTA gain, bandwidth, settling, peak current and sleep current in the integrating phase
-.param vicm=0.28 step=0.3
+OTA gain, bandwidth, settling, ADC kick, wake-up and sleep current in the integrating phase
+.param step=0.3
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdd vdd 0 {vdd}
-ven en 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vdd_ota vdd_ota 0 {vdd}
+ven en 0 dc 0 pwl(0 0 1 0)
+vbias_en bias_en 0 pulse(0 {vdd} 1u 5n 5n 1 2)
+vrst rst 0 0
+
+* BIAS
+* The bias block starts in a short transient with the OTA asleep, and an ideal sink then carries
+* its current. An operating point of the two together often fails at ss_cold, because the bias
+* core also has a zero-current solution. The sink holds its current down to 50 mV, as the bias
+* block's cascode does, so the sleeping cell gives the operating point no node at a large
+* negative voltage.
+xbias bias_en rst ib_out1 ib_out2 ib_out3 vocm_bias vicm_bias vdd 0 bias
+vsense1 vdd load1 0
+xload1 ib_out1 ib_out1 load1 vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xload2 ib_out2 ib_out2 vdd vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xload3 ib_out3 ib_out3 vdd vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+vib_level ib_level 0 5
+bbias ib 0 i = 1e-6*v(ib_level)*tanh(max(v(ib), 0)/0.05)
 vcm vocm 0 {vdd/2}
-* The bias sink holds 5 uA down to 50 mV, as its cascode does, so the sleeping cell gives the
-* operating point no node at a large negative voltage.
-vbias_on bias_on 0 1
-bbias ib 0 i = 5u*v(bias_on)*tanh(max(v(ib), 0)/0.05)
+vic vicm 0 {0.225*vdd}
 
 * STEP SOURCE
 * The bottom plates of the sampling capacitors swing step/2 each way within 2 ns.
@@ -19,7 +33,7 @@ rdrive_p drive_p plate_p 100
 rdrive_n drive_n plate_n 100
 
 * INTEGRATOR
-xdut vg_p vg_n out_p out_n vocm ib en vdd 0 ota
+xdut vg_p vg_n out_p out_n vocm ib en vdd_ota 0 ota
 vmeter_p out_p load_p 0
 vmeter_n out_n load_n 0
 xcs_p plate_p vg_p cap_cmim w=44.7u l=44.7u
@@ -31,25 +45,61 @@ xcint_n load_n vg_p cap_cmim w=44.7u l=44.7u
 xcl_p load_p 0 cap_cmim w=44.7u l=44.7u
 xcl_n load_n 0 cap_cmim w=44.7u l=44.7u
 * The feedback capacitors pass no DC, so an ideal level shifter behind 1 Gohm holds each virtual
-* ground at vicm with the differential loop closed below 30 Hz. After time zero the shifter follows
-* its virtual ground, because the resistor would otherwise leak about 100 uV into the 30 uV
-* settling band.
+* ground at vicm with the differential loop closed below 30 Hz. After time zero the shifter follows its virtual ground, because the
+* resistor would otherwise leak about 100 uV into the 30 uV settling band.
 * The wake-up run holds the virtual grounds through 10 kohm instead, as the integrator's reset
 * switches do.
 vfree free 0 1
-bdc_p dc_p 0 v = time > 0 && v(free) > 0.5 ? v(vg_p) : vicm + (v(out_n) - v(out_p))/2
-bdc_n dc_n 0 v = time > 0 && v(free) > 0.5 ? v(vg_n) : vicm + (v(out_p) - v(out_n))/2
+bdc_p dc_p 0 v = time > 0 && v(free) > 0.5 ? v(vg_p) : v(vicm) + (v(out_n) - v(out_p))/2
+bdc_n dc_n 0 v = time > 0 && v(free) > 0.5 ? v(vg_n) : v(vicm) + (v(out_p) - v(out_n))/2
 rdc_p dc_p vg_p 1e9
 rdc_n dc_n vg_n 1e9
 
+* ADC LOAD
+* 1 pF a side, reset to vdd/2 and then switched onto the outputs, as the chip's ADC samples the
+* output integrator in its hold phase. The switches run on 5 ns edges.
+vadc_cm adc_cm 0 {vdd/2}
+vsample sample 0 pulse(0 0 0 5n 5n 1 2)
+vsample_b sample_b 0 pulse({vdd} {vdd} 0 5n 5n 1 2)
+vreset reset 0 pulse({vdd} {vdd} 0 5n 5n 1 2)
+vreset_b reset_b 0 pulse(0 0 0 5n 5n 1 2)
+xadc_sp load_p adc_p sample sample_b vdd 0 tgate
+xadc_sn load_n adc_n sample sample_b vdd 0 tgate
+xadc_rp adc_p adc_cm reset reset_b vdd 0 tgate
+xadc_rn adc_n adc_cm reset reset_b vdd 0 tgate
+xadc_cp adc_p 0 cap_cmim w=25.8u l=25.8u
+xadc_cn adc_n 0 cap_cmim w=25.8u l=25.8u
+
+* Rough levels of every OTA node, from which the operating point converges directly.
+.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(ib)={vdd-0.66} v(xdut.pg)={vdd-0.58} v(xdut.vdd_on)={vdd-0.015}
+.nodeset v(xdut.tail)=0.62 v(xdut.left)=0.43 v(xdut.right)=0.43 v(xdut.casc_n)=0.6 v(xdut.bias_n)=0.24
+.nodeset v(xdut.src_p)={vdd-0.28} v(xdut.src_n)={vdd-0.28} v(xdut.snk_p)=0.25 v(xdut.snk_n)=0.25
+.nodeset v(xdut.cm_ref)={vdd-0.55} v(xdut.cm_error)={vdd-0.55} v(xdut.cm_comp)={vdd-0.55}
+.nodeset v(xdut.rect_a)=0.05 v(xdut.rect_b)=0.05 v(xdut.turn_a)={vdd-0.015} v(xdut.turn_b)={vdd-0.015}
+.nodeset v(xdut.deg_a1)=0.35 v(xdut.deg_a2)=0.35 v(xdut.deg_b1)=0.35 v(xdut.deg_b2)=0.35
+
 .control
-save out_p out_n vg_p vg_n i(vdd) i(vmeter_p) vdd
+save out_p out_n vg_p vg_n i(vdd_ota) i(vmeter_p) i(vmeter_n) vsense1#branch vocm_bias vicm_bias
+
+* BIAS AT THIS CORNER
+tran 20n 8u
+let last = length(time) - 1
+let ib_ua = vsense1#branch[last]*1e6
+let vocm_value = v(vocm_bias)[last]
+let vicm_value = v(vicm_bias)[last]
+let vdd_value = @vdd[dc]
+set vdd_level = "$&vdd_value"
+alter vib_level dc = $&ib_ua
+alter vcm dc = $&vocm_value
+alter vic dc = $&vicm_value
+let half_vdd = vdd_value/2
+alter vadc_cm dc = $&half_vdd
+alter ven dc = $&vdd_value
+alter @ven[pwl] = [ 0 $vdd_level 1 $vdd_level ]
 
 * QUIESCENT POINT
-* Both output currents of one branch pass its PMOS cascode, so that device gives the branch
-* current. Its name needs the schematic netlist.
 op
-let iq = -i(vdd)*1e6
+let iq = -i(vdd_ota)*1e6
 let ibranch = abs(@n.xdut.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
 
 * OPEN-LOOP GAIN
@@ -80,12 +130,36 @@ let last = vecmax(outside*index)
 let t_settle = time[last + 1]
 let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
 
+* ADC KICK
+* The step moves the outputs to full scale, +-0.15 V a side, and the ADC's capacitors close onto
+* them at 1.1 us. This network has a lower feedback factor and less load than INT3 in its hold
+* phase, so it recovers no faster than the output integrator does. The error is read 0.98 us
+* later, where p2d falls and the ADC samples.
+alter @vreset[pulse] = [ $vdd_level 0 1.09u 5n 5n 1 2 ]
+alter @vreset_b[pulse] = [ 0 $vdd_level 1.09u 5n 5n 1 2 ]
+alter @vsample[pulse] = [ 0 $vdd_level 1.1u 5n 5n 1 2 ]
+alter @vsample_b[pulse] = [ $vdd_level 0 1.1u 5n 5n 1 2 ]
+tran 0.5n 2.2u
+let vod = v(out_p) - v(out_n)
+let points = length(vod)
+let index = vector(points)
+let before = (time lt 1.1u)*index
+let v_held = vod[vecmax(before)]
+let kick = vecmax(abs(vod - v_held)*(time gt 1.1u))
+let at_sample = vecmax((time lt 2.08u)*index)
+let kick_error = abs(vod[at_sample] - v_held)
+alter @vreset[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
+alter @vreset_b[pulse] = [ 0 0 0 5n 5n 1 2 ]
+alter @vsample[pulse] = [ 0 0 0 5n 5n 1 2 ]
+alter @vsample_b[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
+alter vdrive dc = 0
+alter @vdrive[pwl] = [ 0 0 1 0 ]
+
 * WAKE-UP
 * en rises at 100 ns with the bias running. The common mode counts as settled once it stays
 * within 1 mV of its value at the end of the run.
 option reltol=1e-4
-let vdd_level = v(vdd)
-alter @ven[pwl] = [ 0 0 100n 0 102n $&vdd_level ]
+alter @ven[pwl] = [ 0 0 100n 0 102n $vdd_level ]
 alter vfree dc=0
 alter rdc_p = 10k
 alter rdc_n = 10k
@@ -101,23 +175,27 @@ let t_cm = time[cm_last + 1]
 * SLEEP
 alter ven dc=0
 alter @ven[pwl] = [ 0 0 1 0 ]
-alter vbias_on dc=0
+alter vib_level dc=0
 op
-let ioff = -i(vdd)*1e9
+let ioff = -i(vdd_ota)*1e9
 
 * FIGURES
 let gain_db = ac1.gain_low
 let ugf_mhz = ac1.ugf/1e6
-let settle_ns = (tran1.t_settle - 100n)/1n
-let ipeak_ratio = tran1.i_peak/(op1.iq*1e-6)
-let ipeak_branch_ratio = tran1.i_peak/(op1.ibranch*1e-6)
-let cm_settle_ns = (tran2.t_cm - 100n)/1n
+let settle_ns = (tran2.t_settle - 100n)/1n
+let step_ipeak_ua = tran2.i_peak*1e6
+let kick_mv = tran3.kick*1e3
+let kick_error_uv = tran3.kick_error*1e6
+let cm_settle_ns = (tran4.t_cm - 100n)/1n
+echo "ibias_ua = $&tran1.ib_ua"
 echo "iq_ua = $&op1.iq"
+echo "ibranch_ua = $&op1.ibranch"
 echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "settle_ns = $&settle_ns"
-echo "ipeak_ratio = $&ipeak_ratio"
-echo "ipeak_branch_ratio = $&ipeak_branch_ratio"
+echo "step_ipeak_ua = $&step_ipeak_ua"
+echo "kick_mv = $&kick_mv"
+echo "kick_error_uv = $&kick_error_uv"
 echo "cm_settle_ns = $&cm_settle_ns"
 echo "ioff_na = $&ioff"
 .endc

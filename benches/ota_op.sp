@@ -1,88 +1,94 @@
-OTA saturation margin and DC gain over the output swing
-.param vicm=0.28
+OTA saturation margin, DC gain and output common mode over the output swing
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
-vcm vocm 0 {vdd/2}
+vdd_ota vdd_ota 0 {vdd}
+ven en 0 0
+vbias_en bias_en 0 pulse(0 {vdd} 1u 5n 5n 1 2)
+vrst rst 0 0
+
+* BIAS
+* The bias block starts in a short transient with the OTA asleep, and an ideal source then
+* carries its current into the OTA. An operating point of the two together often fails at
+* ss_cold, because the bias core also has a zero-current solution.
+xbias bias_en rst ib_out1 ib_out2 ib_out3 vocm_bias vicm_bias vdd 0 bias
+vsense1 vdd load1 0
+xload1 ib_out1 ib_out1 load1 vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xload2 ib_out2 ib_out2 vdd vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xload3 ib_out3 ib_out3 vdd vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
 ibias ib 0 5u
+vcm vocm 0 {vdd/2}
+vic vicm 0 {0.225*vdd}
 
 * DC LOOP
 * Ideal unity feedback across the pair, offset by vset, places the differential output at vset
 * while the CMFB alone sets the common mode.
 vset set 0 dc 0 ac 1
-einp inp 0 vol='vicm + (v(outn) - v(outp) + v(set))/2'
-einn inn 0 vol='vicm + (v(outp) - v(outn) - v(set))/2'
-xdut inp inn outp outn vocm ib en vdd 0 ota
+einp inp 0 vol='v(vicm) + (v(outn) - v(outp) + v(set))/2'
+einn inn 0 vol='v(vicm) + (v(outp) - v(outn) - v(set))/2'
+xdut inp inn outp outn vocm ib en vdd_ota 0 ota
+
+* OUTPUT CLAMP
+* Closed only for the class-AB test, where it holds both outputs at vocm and vset becomes the
+* input overdrive.
+rclamp_p outp clamp_p 1e12
+rclamp_n outn clamp_n 1e12
+vclamp_p clamp_p vocm 0
+vclamp_n clamp_n vocm 0
+* Rough levels of every OTA node, from which the operating point converges directly.
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(ib)={vdd-0.66} v(xdut.pg)={vdd-0.58} v(xdut.vdd_on)={vdd-0.015} v(xdut.tail)=0.62
+.nodeset v(xdut.left)=0.43 v(xdut.right)=0.43 v(xdut.casc_n)=0.6 v(xdut.bias_n)=0.24
+.nodeset v(xdut.src_p)={vdd-0.28} v(xdut.src_n)={vdd-0.28} v(xdut.snk_p)=0.25 v(xdut.snk_n)=0.25
+.nodeset v(xdut.cm_ref)={vdd-0.55} v(xdut.cm_error)={vdd-0.55} v(xdut.cm_comp)={vdd-0.55}
+.nodeset v(xdut.rect_a)=0.05 v(xdut.rect_b)=0.05 v(xdut.turn_a)={vdd-0.1} v(xdut.turn_b)={vdd-0.1}
+.nodeset v(xdut.deg_a1)=0.35 v(xdut.deg_a2)=0.35 v(xdut.deg_b1)=0.35 v(xdut.deg_b2)=0.35
 
 .control
-save outp outn inp inn vocm
+save outp outn inp inn vocm vicm vsense1#branch vocm_bias vicm_bias vdd_ota#branch vclamp_p#branch vclamp_n#branch
+
+* BIAS AT THIS CORNER
+tran 20n 8u
+let last = length(time) - 1
+let ib_value = vsense1#branch[last]
+let vocm_value = v(vocm_bias)[last]
+let vicm_value = v(vicm_bias)[last]
+let vdd_value = @vdd[dc]
+alter ibias dc = $&ib_value
+alter vcm dc = $&vocm_value
+alter vic dc = $&vicm_value
+alter ven dc = $&vdd_value
+let ib_ua = ib_value*1e6
+echo "ibias_ua = $&ib_ua"
+
 set worst_margin = 1000
 set worst_gain = 1000
 set worst_offset = 0
+set worst_overload = 0
+set pmos = ( xref xbias_src xtail xin_p xin_n xsource_p xsource_n xcmfb_p xcmfb_n xcasc_p_p xcasc_p_n xcm_ref xcm_copy )
+set nmos = ( xcasc_diode xbias_diode xload_p xload_n xsink_p xsink_n xcasc_n_p xcasc_n_n xsense_a xref_a xtail_a1 xtail_a2 xsense_b xref_b xtail_b1 xtail_b2 )
 
-* The sleep switch and its inverter are left out, since they work in triode by design, and so is
-* the compensation capacitor. Vdsat is the PSP model's own vdss, which needs the schematic
-* netlist for the device names.
+* FULL SWING
+* The sleep switch and its inverter work in triode by design. So do the class-AB devices behind
+* the rectifiers, which sit off in the dead zone at rest, and the rectifier copies, which
+* leave saturation there. Vdsat is the PSP model's own vdss, which needs the schematic netlist
+* for the device names.
 foreach target -0.3 -0.2 -0.1 0 0.1 0.2 0.3
   alter vset dc = $target
   op
-  let margin = vector(54)
-  let margin[0] = abs(@n.xdut.xref.nsg13_lv_pmos[vds]) - abs(@n.xdut.xref.nsg13_lv_pmos[vdss])
-  let margin[1] = abs(@n.xdut.xref_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xref_n.nsg13_lv_pmos[vdss])
-  let margin[2] = abs(@n.xdut.xdiode_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xdiode_n.nsg13_lv_nmos[vdss])
-  let margin[3] = abs(@n.xdut.xref_cn.nsg13_lv_pmos[vds]) - abs(@n.xdut.xref_cn.nsg13_lv_pmos[vdss])
-  let margin[4] = abs(@n.xdut.xdiode_cn.nsg13_lv_nmos[vds]) - abs(@n.xdut.xdiode_cn.nsg13_lv_nmos[vdss])
-  let margin[5] = abs(@n.xdut.xref_cp.nsg13_lv_nmos[vds]) - abs(@n.xdut.xref_cp.nsg13_lv_nmos[vdss])
-  let margin[6] = abs(@n.xdut.xdiode_cp.nsg13_lv_pmos[vds]) - abs(@n.xdut.xdiode_cp.nsg13_lv_pmos[vdss])
-  let margin[7] = abs(@n.xdut.xtail.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtail.nsg13_lv_pmos[vdss])
-  let margin[8] = abs(@n.xdut.xtail_a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtail_a.nsg13_lv_pmos[vdss])
-  let margin[9] = abs(@n.xdut.xtail_b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xtail_b.nsg13_lv_pmos[vdss])
-  let margin[10] = abs(@n.xdut.xin_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xin_p.nsg13_lv_pmos[vdss])
-  let margin[11] = abs(@n.xdut.xin_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xin_n.nsg13_lv_pmos[vdss])
-  let margin[12] = abs(@n.xdut.xload_p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xload_p.nsg13_lv_nmos[vdss])
-  let margin[13] = abs(@n.xdut.xload_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xload_n.nsg13_lv_nmos[vdss])
-  let margin[14] = abs(@n.xdut.xcross_p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcross_p.nsg13_lv_nmos[vdss])
-  let margin[15] = abs(@n.xdut.xcross_casc_p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcross_casc_p.nsg13_lv_nmos[vdss])
-  let margin[16] = abs(@n.xdut.xcross_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcross_n.nsg13_lv_nmos[vdss])
-  let margin[17] = abs(@n.xdut.xcross_casc_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcross_casc_n.nsg13_lv_nmos[vdss])
-  let margin[18] = abs(@n.xdut.xup_diode_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xup_diode_n.nsg13_lv_pmos[vdss])
-  let margin[19] = abs(@n.xdut.xup_casc_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xup_casc_n.nsg13_lv_pmos[vdss])
-  let margin[20] = abs(@n.xdut.xup_diode_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xup_diode_p.nsg13_lv_pmos[vdss])
-  let margin[21] = abs(@n.xdut.xup_casc_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xup_casc_p.nsg13_lv_pmos[vdss])
-  let margin[22] = abs(@n.xdut.xrect_casc_a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrect_casc_a.nsg13_lv_nmos[vdss])
-  let margin[23] = abs(@n.xdut.xrect_a_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrect_a_n.nsg13_lv_nmos[vdss])
-  let margin[24] = abs(@n.xdut.xrect_a_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrect_a_p.nsg13_lv_pmos[vdss])
-  let margin[25] = abs(@n.xdut.xrect_a.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrect_a.nsg13_lv_pmos[vdss])
-  let margin[26] = abs(@n.xdut.xrect_casc_b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrect_casc_b.nsg13_lv_nmos[vdss])
-  let margin[27] = abs(@n.xdut.xrect_b_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xrect_b_n.nsg13_lv_nmos[vdss])
-  let margin[28] = abs(@n.xdut.xrect_b_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrect_b_p.nsg13_lv_pmos[vdss])
-  let margin[29] = abs(@n.xdut.xrect_b.nsg13_lv_pmos[vds]) - abs(@n.xdut.xrect_b.nsg13_lv_pmos[vdss])
-  let margin[30] = abs(@n.xdut.xsource_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource_p.nsg13_lv_pmos[vdss])
-  let margin[31] = abs(@n.xdut.xfixed_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfixed_p.nsg13_lv_pmos[vdss])
-  let margin[32] = abs(@n.xdut.xcasc_p_p.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcasc_p_p.nsg13_lv_pmos[vdss])
-  let margin[33] = abs(@n.xdut.xcasc_n_p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcasc_n_p.nsg13_lv_nmos[vdss])
-  let margin[34] = abs(@n.xdut.xsink_p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink_p.nsg13_lv_nmos[vdss])
-  let margin[35] = abs(@n.xdut.xcmfb_p.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcmfb_p.nsg13_lv_nmos[vdss])
-  let margin[36] = abs(@n.xdut.xsource_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xsource_n.nsg13_lv_pmos[vdss])
-  let margin[37] = abs(@n.xdut.xfixed_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xfixed_n.nsg13_lv_pmos[vdss])
-  let margin[38] = abs(@n.xdut.xcasc_p_n.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcasc_p_n.nsg13_lv_pmos[vdss])
-  let margin[39] = abs(@n.xdut.xcasc_n_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcasc_n_n.nsg13_lv_nmos[vdss])
-  let margin[40] = abs(@n.xdut.xsink_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsink_n.nsg13_lv_nmos[vdss])
-  let margin[41] = abs(@n.xdut.xcmfb_n.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcmfb_n.nsg13_lv_nmos[vdss])
-  let margin[42] = abs(@n.xdut.xsense_a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsense_a.nsg13_lv_nmos[vdss])
-  let margin[43] = abs(@n.xdut.xref_a.nsg13_lv_nmos[vds]) - abs(@n.xdut.xref_a.nsg13_lv_nmos[vdss])
-  let margin[44] = abs(@n.xdut.xtail_a1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtail_a1.nsg13_lv_nmos[vdss])
-  let margin[45] = abs(@n.xdut.xtail_a2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtail_a2.nsg13_lv_nmos[vdss])
-  let margin[46] = abs(@n.xdut.xsense_b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xsense_b.nsg13_lv_nmos[vdss])
-  let margin[47] = abs(@n.xdut.xref_b.nsg13_lv_nmos[vds]) - abs(@n.xdut.xref_b.nsg13_lv_nmos[vdss])
-  let margin[48] = abs(@n.xdut.xtail_b1.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtail_b1.nsg13_lv_nmos[vdss])
-  let margin[49] = abs(@n.xdut.xtail_b2.nsg13_lv_nmos[vds]) - abs(@n.xdut.xtail_b2.nsg13_lv_nmos[vdss])
-  let margin[50] = abs(@n.xdut.xcm_diode.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcm_diode.nsg13_lv_pmos[vdss])
-  let margin[51] = abs(@n.xdut.xcm_copy.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcm_copy.nsg13_lv_pmos[vdss])
-  let margin[52] = abs(@n.xdut.xcm_drive.nsg13_lv_pmos[vds]) - abs(@n.xdut.xcm_drive.nsg13_lv_pmos[vdss])
-  let margin[53] = abs(@n.xdut.xcm_sink.nsg13_lv_nmos[vds]) - abs(@n.xdut.xcm_sink.nsg13_lv_nmos[vdss])
-  let point_margin = vecmin(margin)*1000
+  let point_margin = 1000
+  foreach device $pmos
+    let margin = abs(@n.xdut.{$device}.nsg13_lv_pmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_pmos[vdss])
+    if margin < point_margin
+      let point_margin = margin
+    end
+  end
+  foreach device $nmos
+    let margin = abs(@n.xdut.{$device}.nsg13_lv_nmos[vds]) - abs(@n.xdut.{$device}.nsg13_lv_nmos[vdss])
+    if margin < point_margin
+      let point_margin = margin
+    end
+  end
+  let point_margin = point_margin*1000
   let point_offset = abs((v(outp) + v(outn))/2 - v(vocm))*1000
   if point_offset > $worst_offset
     set worst_offset = "$&point_offset"
@@ -97,8 +103,39 @@ foreach target -0.3 -0.2 -0.1 0 0.1 0.2 0.3
   end
 end
 
+* OVERLOAD
+* Twice full scale, 0.3 V a side, where the CMFB must still sense the common mode.
+foreach target -0.6 0.6
+  alter vset dc = $target
+  op
+  let point_offset = abs((v(outp) + v(outn))/2 - v(vocm))*1000
+  if point_offset > $worst_overload
+    set worst_overload = "$&point_offset"
+  end
+end
+
+* CLASS AB
+* 0.1 V a side overdrives the pair fully. The figure is the larger of the two output currents,
+* over the whole cell's quiescent current.
+alter vset dc = 0
+op
+let iq = -i(vdd_ota)
+set iq_value = "$&iq"
+alter rclamp_p = 1
+alter rclamp_n = 1
+alter vset dc = 0.2
+op
+let iout = max(abs(i(vclamp_p)), abs(i(vclamp_n)))
+let ipeak_ua = iout*1e6
+let iq_ua = $iq_value*1e6
+let ipeak_ratio = iout/$iq_value
+
 echo "sat_margin_mv = $worst_margin"
 echo "gain_min_db = $worst_gain"
 echo "cm_offset_mv = $worst_offset"
+echo "cm_overload_mv = $worst_overload"
+echo "iq_ua = $&iq_ua"
+echo "ipeak_ua = $&ipeak_ua"
+echo "ipeak_ratio = $&ipeak_ratio"
 .endc
 .end

@@ -1,12 +1,24 @@
 OTA differential and common-mode loop stability in the ladder, both clock phases
 .include spice/ladder_caps.spice
-.param vicm=0.28 cpar=0.3p cadc_w=25.8u
+.param cpar=0.3p cadc_w=25.8u cload_w=18u
 
-* SUPPLIES AND BIAS
+* SUPPLIES
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 0
+vbias_en bias_en 0 pulse(0 {vdd} 1u 5n 5n 1 2)
+vrst rst 0 0
+
+* BIAS
+* The bias block starts in a short transient with the OTAs asleep, and ideal sources then carry
+* its current and common modes. An operating point of the bias and the OTAs together often
+* fails at ss_cold, because the bias core also has a zero-current solution.
+xbias bias_en rst ib_out1 ib_out2 ib_out3 vocm_bias vicm_bias vdd 0 bias
+vsense1 vdd load1 0
+xload1 ib_out1 ib_out1 load1 vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xload2 ib_out2 ib_out2 vdd vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
+xload3 ib_out3 ib_out3 vdd vdd sg13_lv_pmos w=19.2u l=8u ng=6 as=4.608p ad=3.648p ps=28.48u pd=21.48u
 vcm vocm 0 {vdd/2}
-vic vicm 0 {vicm}
+vic vicm 0 {0.225*vdd}
 ibias_a1 ib_a1 0 5u
 ibias_a2 ib_a2 0 5u
 ibias_a3 ib_a3 0 5u
@@ -29,8 +41,8 @@ vtestn outn drvn dc 0 ac 0
 itestn vss outn dc 0 ac 0
 xwire_p outp vss cparasitic c=30f
 xwire_n outn vss cparasitic c=30f
-xload_p outp vss cap_cmim w=18u l=18u
-xload_n outn vss cap_cmim w=18u l=18u
+xload_p outp vss cap_cmim w={cload_w} l={cload_w}
+xload_n outn vss cap_cmim w={cload_w} l={cload_w}
 xpar_p vgp vss cparasitic c={cpar}
 xpar_n vgn vss cparasitic c={cpar}
 * The capacitive feedback passes no DC, so an ideal level shifter behind 1 Gohm holds each
@@ -41,12 +53,12 @@ rdc_p dc_p vgp 1e9
 rdc_n dc_n vgn 1e9
 * Every analysis repeats the operating point of six OTAs. From these rough levels it
 * converges directly, where a cold start needs gmin or source stepping of up to 10 s.
-.nodeset v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={vicm} v(vgn)={vicm}
-.nodeset v(xota.vdd_on)={vdd - 0.015} v(ibias)={vdd - 0.45} v(xota.tail)=0.62
-.nodeset v(xota.left)=0.33 v(xota.right)=0.33 v(xota.up_p)={vdd - 0.52} v(xota.up_n)={vdd - 0.52}
-.nodeset v(xota.adapt_a)={vdd - 0.33} v(xota.adapt_b)={vdd - 0.33} v(xota.casc_n)=0.56
-.nodeset v(xota.casc_p)={vdd - 0.68} v(xota.bias_n)=0.29 v(xota.cm_ctrl)=0.28
-.nodeset v(xota.cm_ref)={vdd - 0.59} v(xota.cm_error)={vdd - 0.59} v(xota.cm_comp)={vdd - 0.59}
+.nodeset v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={0.225*vdd} v(vgn)={0.225*vdd} v(ibias)={vdd-0.66}
+.nodeset v(xota.pg)={vdd-0.58} v(xota.vdd_on)={vdd-0.015} v(xota.tail)=0.62 v(xota.left)=0.43 v(xota.right)=0.43
+.nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.28} v(xota.src_n)={vdd-0.28}
+.nodeset v(xota.snk_p)=0.25 v(xota.snk_n)=0.25 v(xota.cm_ref)={vdd-0.55} v(xota.cm_error)={vdd-0.55}
+.nodeset v(xota.cm_comp)={vdd-0.55} v(xota.rect_a)=0.05 v(xota.rect_b)=0.05 v(xota.turn_a)={vdd-0.015}
+.nodeset v(xota.turn_b)={vdd-0.015} v(xota.deg_a1)=0.35 v(xota.deg_a2)=0.35 v(xota.deg_b1)=0.35 v(xota.deg_b2)=0.35
 .ends stage
 
 vcm_a1 vocm_a1 0 dc {vdd/2} ac 0
@@ -107,6 +119,24 @@ xadc_p o3p_b 0 cap_cmim w={cadc_w} l={cadc_w}
 xadc_n o3n_b 0 cap_cmim w={cadc_w} l={cadc_w}
 
 .control
+save vsense1#branch vocm_bias vicm_bias
+
+* BIAS AT THIS CORNER
+tran 20n 8u
+let last = length(time) - 1
+let ib_value = vsense1#branch[last]
+let vocm_value = v(vocm_bias)[last]
+let vicm_value = v(vicm_bias)[last]
+let vdd_value = @vdd[dc]
+foreach source ibias_a1 ibias_a2 ibias_a3 ibias_b1 ibias_b2 ibias_b3
+  alter $source dc = $&ib_value
+end
+foreach source vcm vcm_a1 vcm_a2 vcm_a3 vcm_b1 vcm_b2 vcm_b3
+  alter $source dc = $&vocm_value
+end
+alter vic dc = $&vicm_value
+alter ven dc = $&vdd_value
+
 save v1p_a i2p_a o3p_a v1p_b i2p_b o3p_b v1n_a i2n_a o3n_a v1n_b i2n_b o3n_b
 + i(v.xa1.vtestp) i(v.xa2.vtestp) i(v.xa3.vtestp) i(v.xb1.vtestp) i(v.xb2.vtestp) i(v.xb3.vtestp)
 set outputs = ( v1 i2 o3 )

@@ -2,37 +2,38 @@
 * Each stage holds one OTA with the capacitors that its switches connect in one phase. Every
 * other OTA output, bottom plate and vocm is an AC ground, so each stage gives that OTA's own
 * noise. The DC paths are noiseless, since the switches that stand in for them are open.
-.param cpar=0.3p
+.param cpar=0.3p cload_w=18u
 
 .subckt noise_stage vgp vgn outp outn ibias vicm vocm vdd vss
 xota vgn vgp outp outn vocm ibias vdd vdd vss ota
 xwire_p outp vss cparasitic c=30f
 xwire_n outn vss cparasitic c=30f
-xload_p outp vss cap_cmim w=18u l=18u
-xload_n outn vss cap_cmim w=18u l=18u
+xload_p outp vss cap_cmim w={cload_w} l={cload_w}
+xload_n outn vss cap_cmim w={cload_w} l={cload_w}
 xpar_p vgp vss cparasitic c={cpar}
 xpar_n vgn vss cparasitic c={cpar}
 edc_p dc_p vss vol='v(vicm) + (v(outp) - v(outn))/2'
 edc_n dc_n vss vol='v(vicm) - (v(outp) - v(outn))/2'
 rdc_p dc_p vgp 1e9 noisy=0
 rdc_n dc_n vgn 1e9 noisy=0
-.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={vicm} v(vgn)={vicm}
-.nodeset v(xota.vdd_on)={vdd - 0.015} v(ibias)={vdd - 0.45} v(xota.tail)=0.62
-.nodeset v(xota.left)=0.33 v(xota.right)=0.33 v(xota.up_p)={vdd - 0.52} v(xota.up_n)={vdd - 0.52}
-.nodeset v(xota.adapt_a)={vdd - 0.33} v(xota.adapt_b)={vdd - 0.33} v(xota.casc_n)=0.56
-.nodeset v(xota.casc_p)={vdd - 0.68} v(xota.bias_n)=0.29 v(xota.cm_ctrl)=0.28
-.nodeset v(xota.cm_ref)={vdd - 0.59} v(xota.cm_error)={vdd - 0.59} v(xota.cm_comp)={vdd - 0.59}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={vicm} v(vgn)={vicm} v(ibias)={vdd-0.66}
+.nodeset v(xota.pg)={vdd-0.58} v(xota.vdd_on)={vdd-0.015} v(xota.tail)=0.62 v(xota.left)=0.43 v(xota.right)=0.43
+.nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.28} v(xota.src_n)={vdd-0.28}
+.nodeset v(xota.snk_p)=0.25 v(xota.snk_n)=0.25 v(xota.cm_ref)={vdd-0.55} v(xota.cm_error)={vdd-0.55}
+.nodeset v(xota.cm_comp)={vdd-0.55} v(xota.rect_a)=0.05 v(xota.rect_b)=0.05 v(xota.turn_a)={vdd-0.1}
+.nodeset v(xota.turn_b)={vdd-0.1} v(xota.deg_a1)=0.35 v(xota.deg_a2)=0.35 v(xota.deg_b1)=0.35 v(xota.deg_b2)=0.35
 .ends noise_stage
 
 * SUPPLIES AND BIAS
+* ibias, vocm and vicm are the bias block's own at this corner, from its start-up run.
 vdd vdd 0 {vdd}
-vcm vocm 0 {vdd/2}
+vcm vocm 0 {vocm}
 vic vicm 0 {vicm}
 vstim stim 0 dc 0 ac 1
-ibias_1 ib_1 0 5u
-ibias_2 ib_2 0 5u
-ibias_3 ib_3 0 5u
-ibias_h ib_h 0 5u
+ibias_1 ib_1 0 {ibias}
+ibias_2 ib_2 0 {ibias}
+ibias_3 ib_3 0 {ibias}
+ibias_h ib_h 0 {ibias}
 
 * INT1 INTEGRATING, P1
 xs1 g1p g1n v1p v1n ib_1 vicm vocm vdd 0 noise_stage
