@@ -1,6 +1,6 @@
 OTA differential and common-mode loop stability in the ladder, both clock phases
 .include spice/ladder_caps.spice
-.param cpar=0.3p cadc_w=25.8u cload_w=18u
+.param cpar=0.3p cadc_w=25.8u cload_w=40.7u
 
 * SUPPLIES
 vdd vdd 0 {vdd}

@@ -6,10 +6,11 @@ xcap_p vgp outp cap_cmim w={w} l={w}
 xcap_n vgn outn cap_cmim w={w} l={w}
 
 * OUTPUT LOAD
-* In the hold phase the feedback factor is near 0.8 and the output load can be under 3 pF.
-* Without this 0.5 pF the three OTAs rang up together during p2.
-xload_p outp vss cap_cmim w=18u l=18u
-xload_n outn vss cap_cmim w=18u l=18u
+* 2.5 pF a side. The OTA's sampled noise falls with its load, and below 0.5 pF the three OTAs rang
+* together during p2, when V1 and V3 hold with a feedback factor near 0.8. The heaviest
+* integrating-phase load with this capacitor settles faster than the ota_ac bench's network.
+xload_p outp vss cap_cmim w=40.7u l=40.7u
+xload_n outn vss cap_cmim w=40.7u l=40.7u
 
 * RESET
 * The outputs are shorted to each other and the virtual grounds go to vicm. A unity-gain

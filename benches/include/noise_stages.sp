@@ -2,7 +2,7 @@
 * Each stage holds one OTA with the capacitors that its switches connect in one phase. Every
 * other OTA output, bottom plate and vocm is an AC ground, so each stage gives that OTA's own
 * noise. The DC paths are noiseless, since the switches that stand in for them are open.
-.param cpar=0.3p cload_w=18u
+.param cpar=0.3p cload_w=40.7u
 
 .subckt noise_stage vgp vgn outp outn ibias vicm vocm vdd vss
 xota vgn vgp outp outn vocm ibias vdd vdd vss ota
