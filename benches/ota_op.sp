@@ -116,11 +116,13 @@ end
 
 * CLASS AB
 * 0.1 V a side overdrives the pair fully. The figure is the larger of the two output currents,
-* over the whole cell's quiescent current.
+* over the whole cell's quiescent current and over the quiescent current of one output branch.
 alter vset dc = 0
 op
 let iq = -i(vdd_ota)
+let ibranch = abs(@n.xdut.xcasc_p_p.nsg13_lv_pmos[ids])
 set iq_value = "$&iq"
+set ibranch_value = "$&ibranch"
 alter rclamp_p = 1
 alter rclamp_n = 1
 alter vset dc = 0.2
@@ -129,6 +131,7 @@ let iout = max(abs(i(vclamp_p)), abs(i(vclamp_n)))
 let ipeak_ua = iout*1e6
 let iq_ua = $iq_value*1e6
 let ipeak_ratio = iout/$iq_value
+let ipeak_branch_ratio = iout/$ibranch_value
 
 echo "sat_margin_mv = $worst_margin"
 echo "gain_min_db = $worst_gain"
@@ -137,5 +140,6 @@ echo "cm_overload_mv = $worst_overload"
 echo "iq_ua = $&iq_ua"
 echo "ipeak_ua = $&ipeak_ua"
 echo "ipeak_ratio = $&ipeak_ratio"
+echo "ipeak_branch_ratio = $&ipeak_branch_ratio"
 .endc
 .end

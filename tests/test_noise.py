@@ -96,3 +96,86 @@ def test_spectrum_short_of_the_band(tmp_path):
 def test_missing_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert noise.main([]) == 2
+
+
+# WHITE AND FLICKER SPLIT
+
+FLICKER = 1e-11      # V^2, K of K/f
+WHITE = 4e-16        # V^2/Hz
+LOOP_POLE = 3e6
+
+
+def loop_spectrum(flicker=FLICKER, white=WHITE, pole=LOOP_POLE):
+    freq = np.geomspace(1.0, 1e9, 181)
+    power = (flicker / freq + white) / (1 + (freq / pole) ** 2)
+    return freq, np.sqrt(power)
+
+
+def test_split_of_a_known_spectrum():
+    freq, density = loop_spectrum()
+    flicker, white = noise.split_flicker(freq, density)
+    flicker_band = noise.band_power(freq, flicker, flat, 20.0, 20e3)
+    white_band = noise.band_power(freq, white, flat, 20.0, 20e3)
+    white_wide = noise.band_power(freq, white, flat, 20e3, 1e9)
+    assert flicker_band == pytest.approx(FLICKER * math.log(1000.0), rel=0.02)
+    assert white_band == pytest.approx(WHITE * (20e3 - 20.0), rel=0.02)
+    assert white_wide == pytest.approx(WHITE * LOOP_POLE * math.pi / 2, rel=0.03)
+
+
+def test_split_follows_the_larger_part_both_ways():
+    freq, density = loop_spectrum(flicker=1e-13, white=4e-15)
+    flicker, white = noise.split_flicker(freq, density)
+    assert noise.band_power(freq, white, flat, 20.0, 20e3) > 10 * noise.band_power(freq, flicker, flat, 20.0, 20e3)
+    freq, density = loop_spectrum(flicker=1e-10, white=4e-17)
+    flicker, white = noise.split_flicker(freq, density)
+    assert noise.band_power(freq, flicker, flat, 20.0, 20e3) > 10 * noise.band_power(freq, white, flat, 20.0, 20e3)
+
+
+def test_split_replaces_the_shaped_low_end_by_the_fit():
+    freq, density = loop_spectrum()
+    shaped = density * np.where(freq < 100.0, 3.0, 1.0)
+    flicker, _ = noise.split_flicker(freq, shaped)
+    assert noise.band_power(freq, flicker, flat, 20.0, 20e3) == pytest.approx(FLICKER * math.log(1000.0), rel=0.02)
+
+
+def test_split_rejects_a_spectrum_without_flicker():
+    freq = np.geomspace(1.0, 1e9, 181)
+    with pytest.raises(noise.NoiseError, match="not both positive"):
+        noise.split_flicker(freq, np.full_like(freq, 20e-9))
+
+
+def test_split_needs_its_bands():
+    freq = np.geomspace(5e3, 1e9, 120)
+    with pytest.raises(noise.NoiseError, match="too little"):
+        noise.split_flicker(freq, np.full_like(freq, 20e-9))
+
+
+# HOLD STAGE
+
+def test_hold_gain_is_the_ratio_of_the_spectra():
+    freq, density = loop_spectrum()
+    gain = noise.hold_gain((freq, density), (freq, 1.25 * density))
+    assert gain(np.array([1e3, 1e4]))[1] == pytest.approx(1.25, rel=1e-9)
+
+
+def test_hold_gain_rejects_mismatched_or_absurd_spectra():
+    freq, density = loop_spectrum()
+    with pytest.raises(noise.NoiseError, match="different frequencies"):
+        noise.hold_gain((freq, density), (freq[:-1], density[:-1]))
+    with pytest.raises(noise.NoiseError, match="not a feedback factor"):
+        noise.hold_gain((freq, density), (freq, 20 * density))
+
+
+# NGSPICE LOG
+
+def test_figures_from_a_log():
+    text = "Doing analysis\nibias = 5.0433E-06\nvocm = 0.600098\nvicm = 0.269993\n"
+    figures = noise.parse_figures(text, ("ibias", "vocm", "vicm"), "bias.log")
+    assert figures == {"ibias": pytest.approx(5.0433e-6), "vocm": 0.600098, "vicm": 0.269993}
+
+
+def test_missing_or_garbled_figure():
+    with pytest.raises(noise.NoiseError, match="no line for vicm"):
+        noise.parse_figures("ibias = 5e-06\nvocm = 0.6\n", ("ibias", "vocm", "vicm"), "bias.log")
+    with pytest.raises(noise.NoiseError, match="not a number"):
+        noise.parse_figures("probe_c = nan?\n", ("probe_c",), "noise.log")
