@@ -44,16 +44,18 @@ xcint_p load_p vg_n cap_cmim w=44.7u l=44.7u
 xcint_n load_n vg_p cap_cmim w=44.7u l=44.7u
 xcl_p load_p 0 cap_cmim w=44.7u l=44.7u
 xcl_n load_n 0 cap_cmim w=44.7u l=44.7u
-* The feedback capacitors pass no DC, so an ideal level shifter behind 1 Gohm holds each virtual
-* ground at vicm with the differential loop closed below 30 Hz. After time zero the shifter follows its virtual ground, because the
-* resistor would otherwise leak about 100 uV into the 30 uV settling band.
-* The wake-up run holds the virtual grounds through 10 kohm instead, as the integrator's reset
-* switches do.
+* The feedback capacitors pass no DC, so an ideal level shifter behind 10 Mohm holds each
+* virtual ground at vicm with the differential loop closed below a few kHz. The input pair's gate
+* current (up to 120 pA at ff_hot) would lift the virtual grounds by 120 mV through 1 Gohm; in the
+* filter the switched capacitors, near 1 Mohm each, hold them within about 0.1 mV. After time
+* zero the shifter follows its virtual ground, because the resistor would otherwise leak into
+* the 30 uV settling band. The wake-up run holds the virtual grounds through 10 kohm instead, as the integrator's
+* reset switches do.
 vfree free 0 1
 bdc_p dc_p 0 v = time > 0 && v(free) > 0.5 ? v(vg_p) : v(vicm) + (v(out_n) - v(out_p))/2
 bdc_n dc_n 0 v = time > 0 && v(free) > 0.5 ? v(vg_n) : v(vicm) + (v(out_p) - v(out_n))/2
-rdc_p dc_p vg_p 1e9
-rdc_n dc_n vg_n 1e9
+rdc_p dc_p vg_p 1e7
+rdc_n dc_n vg_n 1e7
 
 * ADC LOAD
 * 1 pF a side, reset to vdd/2 and then switched onto the outputs, as the chip's ADC samples the
@@ -116,8 +118,10 @@ let f_high = real(frequency[first])
 let ugf = f_low*(f_high/f_low)^(gain_mag[first - 1]/(gain_mag[first - 1] - gain_mag[first]))
 
 * STEP RESPONSE
-* A tight reltol is needed because 0.01 % of the step is 30 uV.
-option reltol=1e-6
+* A tight reltol is needed because 0.01 % of the step is 30 uV. Under it the initial operating
+* point at ss_cold needs more Newton iterations than the default 100; otherwise ngspice falls
+* back to a transient ramp, which leaves the followers holding the virtual grounds anywhere.
+option reltol=1e-6 itl1=1000
 tran 0.5n 2.1u
 let vod = v(out_p) - v(out_n)
 let points = length(vod)

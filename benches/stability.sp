@@ -45,14 +45,15 @@ xload_p outp vss cap_cmim w={cload_w} l={cload_w}
 xload_n outn vss cap_cmim w={cload_w} l={cload_w}
 xpar_p vgp vss cparasitic c={cpar}
 xpar_n vgn vss cparasitic c={cpar}
-* The capacitive feedback passes no DC, so an ideal level shifter behind 1 Gohm holds each
-* virtual ground at vicm with the differential loop closed below 30 Hz.
+* The capacitive feedback passes no DC, so an ideal level shifter behind 10 Mohm holds each
+* virtual ground at vicm with the differential loop closed below a few kHz. Through 1 Gohm the
+* input pair's gate current would lift the virtual grounds by 120 mV at ff_hot.
 edc_p dc_p vss vol='v(vicm) + (v(outp) - v(outn))/2'
 edc_n dc_n vss vol='v(vicm) - (v(outp) - v(outn))/2'
-rdc_p dc_p vgp 1e9
-rdc_n dc_n vgn 1e9
-* Every analysis repeats the operating point of six OTAs. From these rough levels it
-* converges directly, where a cold start needs gmin or source stepping of up to 10 s.
+rdc_p dc_p vgp 1e7
+rdc_n dc_n vgn 1e7
+* Every analysis repeats the operating point of six OTAs, which converges from these rough
+* levels.
 .nodeset v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={0.225*vdd} v(vgn)={0.225*vdd} v(ibias)={vdd-0.66}
 .nodeset v(xota.pg)={vdd-0.58} v(xota.vdd_on)={vdd-0.015} v(xota.tail)=0.62 v(xota.left)=0.43 v(xota.right)=0.43
 .nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.28} v(xota.src_n)={vdd-0.28}

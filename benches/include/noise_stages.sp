@@ -1,7 +1,9 @@
 * OTA NOISE STAGES
 * Each stage holds one OTA with the capacitors that its switches connect in one phase. Every
 * other OTA output, bottom plate and vocm is an AC ground, so each stage gives that OTA's own
-* noise. The DC paths are noiseless, since the switches that stand in for them are open.
+* noise at its virtual ground. The DC paths are noiseless, since the switches that stand in for
+* them are open. They are 10 Mohm, which holds the virtual grounds within 1.2 mV of vicm against
+* the input pair's gate current at ff_hot.
 .param cpar=0.3p cload_w=40.7u
 
 .subckt noise_stage vgp vgn outp outn ibias vicm vocm vdd vss
@@ -14,8 +16,8 @@ xpar_p vgp vss cparasitic c={cpar}
 xpar_n vgn vss cparasitic c={cpar}
 edc_p dc_p vss vol='v(vicm) + (v(outp) - v(outn))/2'
 edc_n dc_n vss vol='v(vicm) - (v(outp) - v(outn))/2'
-rdc_p dc_p vgp 1e9 noisy=0
-rdc_n dc_n vgn 1e9 noisy=0
+rdc_p dc_p vgp 1e7 noisy=0
+rdc_n dc_n vgn 1e7 noisy=0
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={vicm} v(vgn)={vicm} v(ibias)={vdd-0.66}
 .nodeset v(xota.pg)={vdd-0.58} v(xota.vdd_on)={vdd-0.015} v(xota.tail)=0.62 v(xota.left)=0.43 v(xota.right)=0.43
 .nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.28} v(xota.src_n)={vdd-0.28}
