@@ -1,0 +1,101 @@
+# OTA
+
+The OTA is a single-stage, fully differential current-mirror amplifier with a PMOS input pair at
+vicm. Each side of the pair feeds an NMOS diode, and a cascoded NMOS sink copies it at a ratio of
+1 into its output. The PMOS sources are fixed copies of the reference, so the output current is
+half the pair's difference current and the only noise besides the pair's comes from one NMOS
+load, one NMOS sink and one PMOS source per side. The cell has 50 transistors (57 in the first
+cut).
+
+Class-AB action comes from two rectifiers. Each compares a third of one side's current with a
+fixed reference of 0.095 times the tail, and conducts only once the pair is steered past 0.29/0.71
+of its tail. Its current is added to the fixed tail (up to 0.4 of it) and drives boost devices
+that sink on one output and source on the other. At rest the rectifiers sit in their dead zone,
+so they add no current and no noise.
+
+The CMFB has one degenerated pair per output against vocm, working into a PMOS mirror, and the
+error current is integrated on a 4 pF MIM capacitor with a 250 kohm zero resistor. The CMFB
+devices supply the part of each sink's current that the fixed source leaves.
+
+Every path from VDD to VSS passes the short-channel header, which is held off in sleep.
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | input | virtual grounds, common mode vicm |
+| outp, outn | output | differential output, common mode vocm |
+| vocm | input | output common-mode reference |
+| ibias | input | 5 uA drawn by the bias block at tt (3.6 uA at ss_cold, 7.5 uA at ff_hot) |
+| en | input | high runs the cell, low cuts every branch |
+| vdd, vss | supply | |
+
+## Figures
+
+All figures are of the schematic, from `signoff sim signoff/cullalias.toml BENCH --corner X` on
+2026-12-23 at commit 515c328. Each bench takes the bias block's own current and common modes at
+its corner from a start-up run of the bias cell. Noise is an estimate from kT/C and .noise.
+
+| Figure | Bench | tt | ss_cold | ff_hot | Target |
+|---|---|---|---|---|---|
+| quiescent current | ota_ac iq_ua | 47.7 uA | 34.0 uA | 71.7 uA | about 45 to 50 uA at tt |
+| DC gain, worst over +-0.15 V a side | ota_op gain_min_db | 66.5 dB | 67.2 dB | 63.1 dB | 54 dB, 60 dB at tt |
+| worst saturation margin over the swing | ota_op sat_margin_mv | 31.5 mV | 22.6 mV | 20.5 mV | 0 mV |
+| output common mode, worst over the swing | ota_op cm_offset_mv | 1.2 mV | 1.3 mV | 2.1 mV | a few mV |
+| output common mode at +-0.3 V a side | ota_op cm_overload_mv | 1.7 mV | 7.7 mV | 0.1 mV | |
+| unity-gain frequency, integrating-phase load | ota_ac ugf_mhz | 8.4 MHz | 6.6 MHz | 11.1 MHz | 5 MHz at ss_cold |
+| 0.3 V step to 0.01 % | ota_ac settle_ns | 431 ns | 662 ns | 389 ns | 800 ns |
+| ADC kick (1 pF a side) | ota_ac kick_mv | 52.1 mV | 50.5 mV | 52.6 mV | |
+| error at the ADC's sampling instant | ota_ac kick_error_uv | 2.4 uV | 3.9 uV | 6.6 uV | 30 uV |
+| differential phase margin, worst phase | stability dm_pm_deg | 78.8 deg | 81.0 deg | 75.3 deg | 55 deg |
+| common-mode phase margin, worst phase | stability cm_pm_deg | 61.9 deg | 62.7 deg | 60.5 deg | 55 deg |
+| peak output current, 0.1 V a side overdrive | ota_op ipeak_ua | 53.3 uA | 48.6 uA | 67.2 uA | |
+| peak over the cell's quiescent current | ota_op ipeak_ratio | 1.12 | 1.43 | 0.94 | 10 |
+| peak over one output branch's quiescent current | ota_op ipeak_branch_ratio | 6.2 | 7.9 | 5.2 | |
+| common-mode settling after en | ota_ac cm_settle_ns | 3.38 us | 3.74 us | 2.96 us | |
+| sleep current of the cell | ota_ac ioff_na | 0.13 nA | 0.007 nA | 12.4 nA | nA range |
+
+The ADC kick is run in the integrating-phase network of ota_ac, whose feedback factor and load
+make it slower than INT3 in its hold phase. The differential margins lie above the 65 to 70 deg
+that the settling target was set for, so the loop is overdamped; settling still holds 800 ns.
+
+## Noise
+
+| Term | Share at ff_hot | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| kT/C of the switched branches (ktc_uv) | 62 uV | 53.8 uV | 47.2 uV | 62.0 uV |
+| INT1 white (int1_white_uv) | 45 uV with flicker | 32.2 uV | 28.4 uV | 37.0 uV |
+| INT1 flicker (int1_flicker_uv) | | 21.1 uV | 20.1 uV | 22.1 uV |
+| INT2 white (int2_white_uv) | 35 uV with flicker | 20.6 uV | 18.1 uV | 23.7 uV |
+| INT2 flicker (int2_flicker_uv) | | 11.0 uV | 10.5 uV | 11.5 uV |
+| INT3 integrating, white (int3_white_uv) | 35 uV with flicker | 15.5 uV | 13.7 uV | 17.8 uV |
+| INT3 integrating, flicker (int3_flicker_uv) | | 10.5 uV | 10.0 uV | 11.0 uV |
+| INT3 hold, white (hold3_white_uv) | 35 uV with flicker | 16.2 uV | 14.1 uV | 19.1 uV |
+| INT3 hold, flicker (hold3_flicker_uv) | | 10.5 uV | 9.8 uV | 11.2 uV |
+| total (noise_uv) | 92 uV, limit 106 uV | 75.2 uV | 66.8 uV | 85.6 uV |
+| dynamic range (dr_db) | 67 dB, limit 66 dB | 69.0 dB | 70.0 dB | 67.9 dB |
+
+In the INT1 stage at ff_hot the input pair gives 54 % of the noise power at 300 kHz, the PMOS
+sources 16 %, the sinks 13 %, the loads 12 % and the CMFB devices 3 %. At 1 kHz the pair gives
+59 %, the sinks 16 %, the loads 15 %, the sources 6 % and the CMFB devices 3 % (.noise of the
+noise command's INT1 stage, same run).
+
+The kit's rppd resistor makes its thermal noise in .noise: tests/test_rppd_noise.py gives
+1.006, 1.005 and 1.008 times 4kTR for a 250 kohm rppd at res_typ and 27 C, res_bcs and 85 C, and
+res_wcs and -20 C. The OTA's rppd resistors sit in the CMFB and on the cascode gates, so their
+noise reaches the differential output only through mismatch.
+
+## Whole circuit
+
+`signoff sim signoff/cullalias.toml tone10k --corner tt --samples 0` on 2026-12-23 at commit
+9b5090b, whose OTA and integrator netlists have the same devices as 515c328, gives a gain error of
+0.0020 dB, THD of -104.9 dB and 158.5 uA of supply current. It took 733 s of CPU time
+(/usr/bin/time, user), against 30 to 35 minutes for the first circuit.
+
+## Not met or not run
+
+- The peak output current is 0.94 to 1.43 times the cell's quiescent current against the target
+  of 10. The note on the OTA's class-AB boost gives the three variants that were simulated.
+- Mismatch was not simulated on the OTA's own benches. The offset of the CMFB rests on its tails
+  (64 um2 in weak inversion) and on its mirror (32 um2); the wakeup deck's mismatch row covers
+  the common mode at ready.
+- The crossings (slow and cold at high supply, fast and hot at low supply) were not run.
+- Every figure is of the schematic; the OTA is not drawn yet.
