@@ -2,7 +2,9 @@
 
 ngspice has no periodic noise analysis, so the switched branches are taken as 4kT/C each and
 the OTAs from .noise of each OTA in its own phase, both weighted by the noise gains of the
-charge equations. The printed figures are estimates.
+charge equations. Each OTA's term is printed as a white and a flicker part. The OTAs run on the
+bias block's current at the corner, from a start-up run of the bias cell. The printed figures
+are estimates.
 """
 
 import argparse

@@ -136,9 +136,9 @@ let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
 
 * ADC KICK
 * The step moves the outputs to full scale, +-0.15 V a side, and the ADC's capacitors close onto
-* them at 1.1 us. This network has a lower feedback factor and less load than INT3 in its hold
-* phase, so it recovers no faster than the output integrator does. The error is read 0.98 us
-* later, where p2d falls and the ADC samples.
+* them at 1.1 us. Against INT3 in its hold phase this network has a lower ratio of feedback
+* factor to load, and its smaller load takes a larger kick, so its error bounds the output
+* integrator's. The error is read 0.98 us later, where p2d falls and the ADC samples.
 alter @vreset[pulse] = [ $vdd_level 0 1.09u 5n 5n 1 2 ]
 alter @vreset_b[pulse] = [ 0 $vdd_level 1.09u 5n 5n 1 2 ]
 alter @vsample[pulse] = [ 0 $vdd_level 1.1u 5n 5n 1 2 ]

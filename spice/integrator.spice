@@ -7,8 +7,9 @@ xcap_n vgn outn cap_cmim w={w} l={w}
 
 * OUTPUT LOAD
 * 2.5 pF a side. The OTA's sampled noise falls with its load, and below 0.5 pF the three OTAs rang
-* together during p2, when V1 and V3 hold with a feedback factor near 0.8. The heaviest
-* integrating-phase load with this capacitor settles faster than the ota_ac bench's network.
+* together during p2, when V1 and V3 hold with a feedback factor near 0.8. In every phase the
+* load over the feedback factor stays below that of the ota_ac bench's network, which sets the
+* settling figure.
 xload_p outp vss cap_cmim w=40.7u l=40.7u
 xload_n outn vss cap_cmim w=40.7u l=40.7u
 

@@ -53,8 +53,9 @@ its corner from a start-up run of the bias cell. Noise is an estimate from kT/C 
 | common-mode settling after en | ota_ac cm_settle_ns | 3.38 us | 3.74 us | 2.96 us | |
 | sleep current of the cell | ota_ac ioff_na | 0.13 nA | 0.007 nA | 12.4 nA | nA range |
 
-The ADC kick is run in the integrating-phase network of ota_ac, whose feedback factor and load
-make it slower than INT3 in its hold phase. The differential margins lie above the 65 to 70 deg
+The ADC kick is run in the integrating-phase network of ota_ac. Its ratio of feedback factor to
+load is lower than INT3's in the hold phase, and its smaller load takes a larger kick, so the
+figure bounds the output integrator's. The differential margins lie above the 65 to 70 deg
 that the settling target was set for, so the loop is overdamped; settling still holds 800 ns.
 
 ## Noise
