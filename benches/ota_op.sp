@@ -40,7 +40,7 @@ vclamp_n clamp_n vocm 0
 .nodeset v(xdut.left)=0.43 v(xdut.right)=0.43 v(xdut.casc_n)=0.6 v(xdut.bias_n)=0.24
 .nodeset v(xdut.src_p)={vdd-0.28} v(xdut.src_n)={vdd-0.28} v(xdut.snk_p)=0.25 v(xdut.snk_n)=0.25
 .nodeset v(xdut.cm_ref)={vdd-0.55} v(xdut.cm_error)={vdd-0.55} v(xdut.cm_comp)={vdd-0.55}
-.nodeset v(xdut.rect_a)=0.05 v(xdut.rect_b)=0.05 v(xdut.turn_a)={vdd-0.1} v(xdut.turn_b)={vdd-0.1}
+.nodeset v(xdut.rect_a)=0.01 v(xdut.rect_b)=0.01 v(xdut.turn_a)={vdd-0.1} v(xdut.turn_b)={vdd-0.1} v(xdut.drive_a)=0.01 v(xdut.drive_b)=0.01
 .nodeset v(xdut.deg_a1)=0.35 v(xdut.deg_a2)=0.35 v(xdut.deg_b1)=0.35 v(xdut.deg_b2)=0.35
 
 .control
@@ -64,7 +64,7 @@ set worst_margin = 1000
 set worst_gain = 1000
 set worst_offset = 0
 set worst_overload = 0
-set pmos = ( xref xbias_src xtail xin_p xin_n xsource_p xsource_n xcmfb_p xcmfb_n xcasc_p_p xcasc_p_n xcm_ref xcm_copy )
+set pmos = ( xref xbias_src xtail xin_p xin_n xslice_p xslice_n xsource_p xsource_n xcmfb_p xcmfb_n xcasc_p_p xcasc_p_n xcm_ref xcm_copy )
 set nmos = ( xcasc_diode xbias_diode xload_p xload_n xsink_p xsink_n xcasc_n_p xcasc_n_n xsense_a xref_a xtail_a1 xtail_a2 xsense_b xref_b xtail_b1 xtail_b2 )
 
 * FULL SWING
@@ -117,6 +117,7 @@ end
 * CLASS AB
 * 0.1 V a side overdrives the pair fully. The figure is the larger of the two output currents,
 * over the whole cell's quiescent current and over the quiescent current of one output branch.
+* The smaller one is printed too, since the sink and the source of the boost differ.
 alter vset dc = 0
 op
 let iq = -i(vdd_ota)
@@ -131,6 +132,7 @@ let iout = max(abs(i(vclamp_p)), abs(i(vclamp_n)))
 let ipeak_ua = iout*1e6
 let iq_ua = $iq_value*1e6
 let ipeak_ratio = iout/$iq_value
+let ipeak_min_ratio = min(abs(i(vclamp_p)), abs(i(vclamp_n)))/$iq_value
 let ipeak_branch_ratio = iout/$ibranch_value
 
 echo "sat_margin_mv = $worst_margin"
@@ -140,6 +142,7 @@ echo "cm_overload_mv = $worst_overload"
 echo "iq_ua = $&iq_ua"
 echo "ipeak_ua = $&ipeak_ua"
 echo "ipeak_ratio = $&ipeak_ratio"
+echo "ipeak_min_ratio = $&ipeak_min_ratio"
 echo "ipeak_branch_ratio = $&ipeak_branch_ratio"
 .endc
 .end

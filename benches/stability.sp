@@ -58,8 +58,9 @@ rdc_n dc_n vgn 1e7
 .nodeset v(xota.pg)={vdd-0.58} v(xota.vdd_on)={vdd-0.015} v(xota.tail)=0.62 v(xota.left)=0.43 v(xota.right)=0.43
 .nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.28} v(xota.src_n)={vdd-0.28}
 .nodeset v(xota.snk_p)=0.25 v(xota.snk_n)=0.25 v(xota.cm_ref)={vdd-0.55} v(xota.cm_error)={vdd-0.55}
-.nodeset v(xota.cm_comp)={vdd-0.55} v(xota.rect_a)=0.05 v(xota.rect_b)=0.05 v(xota.turn_a)={vdd-0.015}
-.nodeset v(xota.turn_b)={vdd-0.015} v(xota.deg_a1)=0.35 v(xota.deg_a2)=0.35 v(xota.deg_b1)=0.35 v(xota.deg_b2)=0.35
+.nodeset v(xota.cm_comp)={vdd-0.55} v(xota.rect_a)=0.01 v(xota.rect_b)=0.01 v(xota.turn_a)={vdd-0.015}
+.nodeset v(xota.turn_b)={vdd-0.015} v(xota.drive_a)=0.01 v(xota.drive_b)=0.01
+.nodeset v(xota.deg_a1)=0.35 v(xota.deg_a2)=0.35 v(xota.deg_b1)=0.35 v(xota.deg_b2)=0.35
 .ends stage
 
 vcm_a1 vocm_a1 0 dc {vdd/2} ac 0

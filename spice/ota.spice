@@ -3,7 +3,7 @@
 * SLEEP SWITCH
 Xinv_p sleep en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum size, static
 Xinv_n sleep en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   $ minimum size, short channel held off in sleep
-Xheader vdd_on sleep vdd vdd sg13_lv_pmos w=20u l=0.4u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u   $ cuts every branch in sleep, 21 mV drop at ff_hot
+Xheader vdd_on sleep vdd vdd sg13_lv_pmos w=40u l=0.4u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u   $ cuts every branch in sleep, wide for the boost current
 
 * BIAS
 * The reference current crosses Xshift, so ibias sits 80 mV below the mirror gates at tt (60 to
@@ -16,9 +16,11 @@ Xcasc_diode casc_n casc_n bias_n vss sg13_lv_nmos w=1.8u l=4u ng=1 as=0.612p ad=
 Xbias_diode bias_n bias_n vss vss sg13_lv_nmos w=8u l=8u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   $ shaped like the sense tails
 
 * INPUT PAIR
-Xtail tail pg vdd_on vdd sg13_lv_pmos w=67.2u l=8u ng=21 as=13.248p ad=13.248p ps=78.68u pd=78.68u   $ 17.5 uA fixed tail, 3.5 times the reference
+Xtail tail pg vdd_on vdd sg13_lv_pmos w=73.6u l=8u ng=23 as=14.46p ad=14.46p ps=85.84u pd=85.84u   $ 19.2 uA, 17.5 uA for the pair and the rest for its slices
 Xin_p left inp tail tail sg13_lv_pmos w=240u l=0.8u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u   $ 192 um2 for flicker noise, W/L 300 stays in weak inversion
 Xin_n right inn tail tail sg13_lv_pmos w=240u l=0.8u ng=60 as=46.8p ad=45.6p ps=271.4u pd=262.8u   $ 192 um2 for flicker noise, W/L 300 stays in weak inversion
+Xslice_p rect_a inp tail tail sg13_lv_pmos w=24u l=0.8u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u   $ a tenth of the left device, fingers of the pair
+Xslice_n rect_b inn tail tail sg13_lv_pmos w=24u l=0.8u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u   $ a tenth of the right device, fingers of the pair
 Xload_p left left vss vss sg13_lv_nmos w=9.6u l=4.8u ng=6 as=2.304p ad=1.824p ps=15.68u pd=11.88u   $ 46 um2, gm/Id 8 to 14 leaves the input pair its Vds at ff_hot
 Xload_n right right vss vss sg13_lv_nmos w=9.6u l=4.8u ng=6 as=2.304p ad=1.824p ps=15.68u pd=11.88u   $ 46 um2, gm/Id 8 to 14 leaves the input pair its Vds at ff_hot
 
@@ -37,29 +39,42 @@ Xcasc_n_n outn casc_n snk_n vss sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p p
 Xsink_n snk_n right vss vss sg13_lv_nmos w=9.6u l=4.8u ng=6 as=2.304p ad=1.824p ps=15.68u pd=11.88u   $ ratio 1 to its load
 
 * RECTIFIERS
-* rect_a carries 0.095 of the fixed tail less a third of the right current, which is positive only
-* once the pair is steered past 0.29/0.71 of its tail. At rest the copy wins, holds rect_a below
-* 80 mV and keeps every device behind it off, so they add no current and no noise. The adaptive
-* tail then feeds back at most 0.4 of the fixed tail. The boost devices sink on one side and
-* source on the other, sized so the adaptive tail current is returned to the outputs too.
-Xrect_n_a rect_a right vss vss sg13_lv_nmos w=3.2u l=4.8u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u   $ a third of the right current
-Xrect_p_a rect_a pg vdd_on vdd sg13_lv_pmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   $ two units, 0.095 of the tail
-Xrect_a rect_a rect_a vss vss sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ short channel, off at 80 mV even at ff_hot
-Xboost_n_a snk_p rect_a vss vss sg13_lv_nmos w=10u l=0.18u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 20 times, behind the cascode so its leakage costs no gain
-Xturn_a turn_a rect_a vss vss sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ once
-Xturn_diode_a turn_a turn_a vdd_on vdd sg13_lv_pmos w=1u l=0.18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ short channel like its mirrors
-Xbleed_a turn_a pg vdd_on vdd sg13_lv_pmos w=0.15u l=9.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 25 to 50 nA, above the leakage of turn_a at ff_hot
-Xboost_p_a src_n turn_a vdd_on vdd sg13_lv_pmos w=24u l=0.18u ng=5 as=5.28p ad=5.28p ps=31u pd=31u   $ 24 times, the NMOS boost plus the adaptive tail
-Xadapt_a tail turn_a vdd_on vdd sg13_lv_pmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 4 times
-Xrect_n_b rect_b left vss vss sg13_lv_nmos w=3.2u l=4.8u ng=2 as=1.088p ad=0.608p ps=7.76u pd=3.96u   $ a third of the left current
-Xrect_p_b rect_b pg vdd_on vdd sg13_lv_pmos w=6.4u l=8u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   $ two units, 0.095 of the tail
-Xrect_b rect_b rect_b vss vss sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ short channel, off at 80 mV even at ff_hot
-Xboost_n_b snk_n rect_b vss vss sg13_lv_nmos w=10u l=0.18u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u   $ 20 times, behind the cascode so its leakage costs no gain
-Xturn_b turn_b rect_b vss vss sg13_lv_nmos w=0.5u l=0.18u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ once
-Xturn_diode_b turn_b turn_b vdd_on vdd sg13_lv_pmos w=1u l=0.18u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ short channel like its mirrors
-Xbleed_b turn_b pg vdd_on vdd sg13_lv_pmos w=0.15u l=9.6u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ 25 to 50 nA, above the leakage of turn_b at ff_hot
-Xboost_p_b src_p turn_b vdd_on vdd sg13_lv_pmos w=24u l=0.18u ng=5 as=5.28p ad=5.28p ps=31u pd=31u   $ 24 times, the NMOS boost plus the adaptive tail
-Xadapt_b tail turn_b vdd_on vdd sg13_lv_pmos w=4u l=0.18u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 4 times
+* Each rectifier node takes a slice of one input device and loses a copy of the other side's load
+* current and a small bleed. The slice follows the input at once, so a boost starts and stops
+* with the input error itself and not with the slow load nodes. At rest the copy is 5.7 times
+* the slice and holds rect_a near 0 V, and the pair must be steered past 0.85/0.15 before the
+* node rises. Every node behind it sits off at rest, so the chain adds no current and no noise.
+Xrect_n_a rect_a right vss vss sg13_lv_nmos w=5.44u l=4.8u ng=2 as=1.85p ad=1.034p ps=12.24u pd=6.2u   $ 0.57 of the right load, sets the dead zone
+Xrect_bleed_a rect_a bias_n vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.2 uA, empties rect_a while the copy is still off
+Xrect_a rect_a rect_a vss vss sg13_lv_nmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ small, so rect_a follows the slice within nanoseconds
+Xrect_n_b rect_b left vss vss sg13_lv_nmos w=5.44u l=4.8u ng=2 as=1.85p ad=1.034p ps=12.24u pd=6.2u   $ 0.57 of the left load, sets the dead zone
+Xrect_bleed_b rect_b bias_n vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.2 uA, empties rect_b while the copy is still off
+Xrect_b rect_b rect_b vss vss sg13_lv_nmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   $ small, so rect_b follows the slice within nanoseconds
+
+* BOOST
+* Side a sinks on outp and sources on outn, side b the reverse, both straight on the outputs so
+* that the cascodes do not cap the current. Each side's sink and source come from one rectified
+* current through mirrors of their own type, so they track over the corners. The sink passes
+* one more node (drive_a), and its wider fingers give it about a quarter more current than the
+* source. That excess cancels the node's delay, so a step leaves the common mode within a few
+* tens of millivolts, where a statically balanced pair left 100 mV for the CMFB to remove.
+* The bleeds set each node's dead zone and end each pulse within nanoseconds.
+Xturn_a turn_a rect_a vss vss sg13_lv_nmos w=6.4u l=0.3u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   $ 8 times rect_a
+Xturn_diode_a turn_a turn_a vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ 0.3 um like the boost, for a fast node
+Xbleed_a turn_a pg vdd_on vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ 0.7 uA, above the leakage of turn_a at ff_hot
+Xboost_p_a outn turn_a vdd_on vdd sg13_lv_pmos w=64.6u l=0.3u ng=13 as=13.02p ad=13.02p ps=74.81u pd=74.81u   $ 19 times its diode
+Xdrive_a drive_a turn_a vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ once
+Xdrive_diode_a drive_a drive_a vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.3 um like the boost
+Xdrive_bleed_a drive_a bias_n vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 0.4 uA, ends the sink's tail
+Xboost_n_a outp drive_a vss vss sg13_lv_nmos w=38u l=0.3u ng=8 as=8.645p ad=7.22p ps=51.14u pd=41.04u   $ 19 times its diode by width
+Xturn_b turn_b rect_b vss vss sg13_lv_nmos w=6.4u l=0.3u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   $ 8 times rect_b
+Xturn_diode_b turn_b turn_b vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ 0.3 um like the boost, for a fast node
+Xbleed_b turn_b pg vdd_on vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ 0.7 uA, above the leakage of turn_b at ff_hot
+Xboost_p_b outp turn_b vdd_on vdd sg13_lv_pmos w=64.6u l=0.3u ng=13 as=13.02p ad=13.02p ps=74.81u pd=74.81u   $ 19 times its diode
+Xdrive_b drive_b turn_b vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ once
+Xdrive_diode_b drive_b drive_b vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.3 um like the boost
+Xdrive_bleed_b drive_b bias_n vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 0.4 uA, ends the sink's tail
+Xboost_n_b outn drive_b vss vss sg13_lv_nmos w=38u l=0.3u ng=8 as=8.645p ad=7.22p ps=51.14u pd=41.04u   $ 19 times its diode by width
 
 * CMFB
 * Each output has its own pair against vocm, so a differential swing moves the two pairs in
