@@ -55,7 +55,7 @@ Xrect_b rect_b rect_b vss vss sg13_lv_nmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272
 * Side a sinks on outp and sources on outn, side b the reverse, both straight on the outputs so
 * that the cascodes do not cap the current. Each side's sink and source come from one rectified
 * current through mirrors of their own type, so they track over the corners. The sink passes
-* one more node (drive_a), and its wider fingers give it about a quarter more current than the
+* one more node (drive_a), and its wider fingers give it about a third more current than the
 * source. That excess cancels the node's delay, so a step leaves the common mode within a few
 * tens of millivolts, where a statically balanced pair left 100 mV for the CMFB to remove.
 * The bleeds set each node's dead zone and end each pulse within nanoseconds.
@@ -64,17 +64,17 @@ Xturn_diode_a turn_a turn_a vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p
 Xbleed_a turn_a pg vdd_on vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ 0.7 uA, above the leakage of turn_a at ff_hot
 Xboost_p_a outn turn_a vdd_on vdd sg13_lv_pmos w=64.6u l=0.3u ng=13 as=13.02p ad=13.02p ps=74.81u pd=74.81u   $ 19 times its diode
 Xdrive_a drive_a turn_a vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ once
-Xdrive_diode_a drive_a drive_a vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.3 um like the boost
+Xdrive_diode_a drive_a drive_a vss vss sg13_lv_nmos w=1.2u l=0.18u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 0.18 um like the boost
 Xdrive_bleed_a drive_a bias_n vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 0.4 uA, ends the sink's tail
-Xboost_n_a outp drive_a vss vss sg13_lv_nmos w=38u l=0.3u ng=8 as=8.645p ad=7.22p ps=51.14u pd=41.04u   $ 19 times its diode by width
+Xboost_n_a outp drive_a vss vss sg13_lv_nmos w=22.8u l=0.18u ng=5 as=5.016p ad=5.016p ps=29.56u pd=29.56u   $ 19 times its diode by width; 0.18 um leaks least at ff_hot
 Xturn_b turn_b rect_b vss vss sg13_lv_nmos w=6.4u l=0.3u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   $ 8 times rect_b
 Xturn_diode_b turn_b turn_b vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ 0.3 um like the boost, for a fast node
 Xbleed_b turn_b pg vdd_on vdd sg13_lv_pmos w=0.6u l=2u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u   $ 0.7 uA, above the leakage of turn_b at ff_hot
 Xboost_p_b outp turn_b vdd_on vdd sg13_lv_pmos w=64.6u l=0.3u ng=13 as=13.02p ad=13.02p ps=74.81u pd=74.81u   $ 19 times its diode
 Xdrive_b drive_b turn_b vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ once
-Xdrive_diode_b drive_b drive_b vss vss sg13_lv_nmos w=2u l=0.3u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 0.3 um like the boost
+Xdrive_diode_b drive_b drive_b vss vss sg13_lv_nmos w=1.2u l=0.18u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u   $ 0.18 um like the boost
 Xdrive_bleed_b drive_b bias_n vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ 0.4 uA, ends the sink's tail
-Xboost_n_b outn drive_b vss vss sg13_lv_nmos w=38u l=0.3u ng=8 as=8.645p ad=7.22p ps=51.14u pd=41.04u   $ 19 times its diode by width
+Xboost_n_b outn drive_b vss vss sg13_lv_nmos w=22.8u l=0.18u ng=5 as=5.016p ad=5.016p ps=29.56u pd=29.56u   $ 19 times its diode by width; 0.18 um leaks least at ff_hot
 
 * CMFB
 * Each output has its own pair against vocm, so a differential swing moves the two pairs in
