@@ -156,6 +156,21 @@ alter @vreset[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
 alter @vreset_b[pulse] = [ 0 0 0 5n 5n 1 2 ]
 alter @vsample[pulse] = [ 0 0 0 5n 5n 1 2 ]
 alter @vsample_b[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
+
+* TWICE FULL SCALE
+* A 0.6 V step holds the pair steered for longer and drives the boosts close to their peak.
+alter @vdrive[pwl] = [ 0 0 100n 0 102n 0.6 ]
+tran 0.5n 2.1u
+let vod = v(out_p) - v(out_n)
+let points = length(vod)
+let index = vector(points)
+let before = (time lt 100n)*index
+let v_start = vod[vecmax(before)]
+let v_final = vod[points - 1]
+let outside = abs(vod - v_final) gt 1e-4*abs(v_final - v_start)
+let last = vecmax(outside*index)
+let t_settle = time[last + 1]
+let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
 alter vdrive dc = 0
 alter @vdrive[pwl] = [ 0 0 1 0 ]
 
@@ -190,7 +205,9 @@ let settle_ns = (tran2.t_settle - 100n)/1n
 let step_ipeak_ua = tran2.i_peak*1e6
 let kick_mv = tran3.kick*1e3
 let kick_error_uv = tran3.kick_error*1e6
-let cm_settle_ns = (tran4.t_cm - 100n)/1n
+let settle_large_ns = (tran4.t_settle - 100n)/1n
+let large_ipeak_ua = tran4.i_peak*1e6
+let cm_settle_ns = (tran5.t_cm - 100n)/1n
 echo "ibias_ua = $&tran1.ib_ua"
 echo "iq_ua = $&op1.iq"
 echo "ibranch_ua = $&op1.ibranch"
@@ -200,6 +217,8 @@ echo "settle_ns = $&settle_ns"
 echo "step_ipeak_ua = $&step_ipeak_ua"
 echo "kick_mv = $&kick_mv"
 echo "kick_error_uv = $&kick_error_uv"
+echo "settle_large_ns = $&settle_large_ns"
+echo "large_ipeak_ua = $&large_ipeak_ua"
 echo "cm_settle_ns = $&cm_settle_ns"
 echo "ioff_na = $&ioff"
 .endc
