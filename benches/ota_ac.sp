@@ -133,6 +133,8 @@ let outside = abs(vod - v_final) gt 1e-4*abs(v_final - v_start)
 let last = vecmax(outside*index)
 let t_settle = time[last + 1]
 let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
+let vcm_out = (v(out_p) + v(out_n))/2
+let cm_swing = vecmax(abs(vcm_out - vcm_out[vecmax(before)]))
 
 * ADC KICK
 * The step moves the outputs to full scale, +-0.15 V a side, and the ADC's capacitors close onto
@@ -171,6 +173,8 @@ let outside = abs(vod - v_final) gt 1e-4*abs(v_final - v_start)
 let last = vecmax(outside*index)
 let t_settle = time[last + 1]
 let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
+let vcm_out = (v(out_p) + v(out_n))/2
+let cm_swing = vecmax(abs(vcm_out - vcm_out[vecmax(before)]))
 alter vdrive dc = 0
 alter @vdrive[pwl] = [ 0 0 1 0 ]
 
@@ -203,10 +207,12 @@ let gain_db = ac1.gain_low
 let ugf_mhz = ac1.ugf/1e6
 let settle_ns = (tran2.t_settle - 100n)/1n
 let step_ipeak_ua = tran2.i_peak*1e6
+let step_cm_mv = tran2.cm_swing*1e3
 let kick_mv = tran3.kick*1e3
 let kick_error_uv = tran3.kick_error*1e6
 let settle_large_ns = (tran4.t_settle - 100n)/1n
 let large_ipeak_ua = tran4.i_peak*1e6
+let large_cm_mv = tran4.cm_swing*1e3
 let cm_settle_ns = (tran5.t_cm - 100n)/1n
 echo "ibias_ua = $&tran1.ib_ua"
 echo "iq_ua = $&op1.iq"
@@ -215,10 +221,12 @@ echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "settle_ns = $&settle_ns"
 echo "step_ipeak_ua = $&step_ipeak_ua"
+echo "step_cm_mv = $&step_cm_mv"
 echo "kick_mv = $&kick_mv"
 echo "kick_error_uv = $&kick_error_uv"
 echo "settle_large_ns = $&settle_large_ns"
 echo "large_ipeak_ua = $&large_ipeak_ua"
+echo "large_cm_mv = $&large_cm_mv"
 echo "cm_settle_ns = $&cm_settle_ns"
 echo "ioff_na = $&ioff"
 .endc

@@ -4,14 +4,19 @@ The OTA is a single-stage, fully differential current-mirror amplifier with a PM
 vicm. Each side of the pair feeds an NMOS diode, and a cascoded NMOS sink copies it at a ratio of
 1 into its output. The PMOS sources are fixed copies of the reference, so the output current is
 half the pair's difference current and the only noise besides the pair's comes from one NMOS
-load, one NMOS sink and one PMOS source per side. The cell has 50 transistors (57 in the first
-cut).
+load, one NMOS sink and one PMOS source per side. The cell has 56 transistors (50 in the cut
+before the class-AB rework, 57 in the first cut).
 
-Class-AB action comes from two rectifiers. Each compares a third of one side's current with a
-fixed reference of 0.095 times the tail, and conducts only once the pair is steered past 0.29/0.71
-of its tail. Its current is added to the fixed tail (up to 0.4 of it) and drives boost devices
-that sink on one output and source on the other. At rest the rectifiers sit in their dead zone,
-so they add no current and no noise.
+Class-AB action comes from two rectifiers and two boost chains that sit on the outputs. Each
+input device has a slice of a tenth of its width whose drain feeds a rectifier node. A copy of
+0.57 times the opposite load and a 0.2 uA bleed pull the node down, so it rises only once the
+pair is steered past 0.85/0.15. The rectified current is mirrored 8 times into a PMOS diode,
+which drives a source boost on one output, and once more through an NMOS diode into a sink boost
+on the other output, each 19 times its diode. Because the slice follows the input voltage
+directly, a boost stops within a few nanoseconds of the error entering the dead zone. Every
+node of the chain has a bleed, which ends the pulse tails. At rest the copy holds the rectifier
+node near 0 V, every device behind it is off, and the chain adds no current and no noise. The
+fixed tail carries 19.2 uA, so the main devices keep the 17.5 uA of the cut before.
 
 The CMFB has one degenerated pair per output against vocm, working into a PMOS mirror, and the
 error current is integrated on a 4 pF MIM capacitor with a 250 kohm zero resistor. The CMFB
@@ -31,32 +36,47 @@ Every path from VDD to VSS passes the short-channel header, which is held off in
 ## Figures
 
 All figures are of the schematic, from `signoff sim signoff/cullalias.toml BENCH --corner X` on
-2026-12-23 at commit 515c328. Each bench takes the bias block's own current and common modes at
-its corner from a start-up run of the bias cell. Noise is an estimate from kT/C and .noise.
+2026-12-23, ota_op, stability and noise at commit 1bb9e5a and ota_ac at commit 2fc5ebf, which
+has the same OTA netlist and adds the 0.6 V step. Each bench takes the bias block's own current
+and common modes at its corner from a start-up run of the bias cell. Noise is an estimate from
+kT/C and .noise.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| quiescent current | ota_ac iq_ua | 47.7 uA | 34.0 uA | 71.7 uA | about 45 to 50 uA at tt |
-| DC gain, worst over +-0.15 V a side | ota_op gain_min_db | 66.5 dB | 67.2 dB | 63.1 dB | 54 dB, 60 dB at tt |
-| worst saturation margin over the swing | ota_op sat_margin_mv | 31.5 mV | 22.6 mV | 20.5 mV | 0 mV |
-| output common mode, worst over the swing | ota_op cm_offset_mv | 1.2 mV | 1.3 mV | 2.1 mV | a few mV |
-| output common mode at +-0.3 V a side | ota_op cm_overload_mv | 1.7 mV | 7.7 mV | 0.1 mV | |
-| unity-gain frequency, integrating-phase load | ota_ac ugf_mhz | 8.4 MHz | 6.6 MHz | 11.1 MHz | 5 MHz at ss_cold |
-| 0.3 V step to 0.01 % | ota_ac settle_ns | 431 ns | 662 ns | 389 ns | 800 ns |
-| ADC kick (1 pF a side) | ota_ac kick_mv | 52.1 mV | 50.5 mV | 52.6 mV | |
-| error at the ADC's sampling instant | ota_ac kick_error_uv | 2.4 uV | 3.9 uV | 6.6 uV | 30 uV |
-| differential phase margin, worst phase | stability dm_pm_deg | 78.8 deg | 81.0 deg | 75.3 deg | 55 deg |
-| common-mode phase margin, worst phase | stability cm_pm_deg | 61.9 deg | 62.7 deg | 60.5 deg | 55 deg |
-| peak output current, 0.1 V a side overdrive | ota_op ipeak_ua | 53.3 uA | 48.6 uA | 67.2 uA | |
-| peak over the cell's quiescent current | ota_op ipeak_ratio | 1.12 | 1.43 | 0.94 | 10 |
-| peak over one output branch's quiescent current | ota_op ipeak_branch_ratio | 6.2 | 7.9 | 5.2 | |
-| common-mode settling after en | ota_ac cm_settle_ns | 3.38 us | 3.74 us | 2.96 us | |
-| sleep current of the cell | ota_ac ioff_na | 0.13 nA | 0.007 nA | 12.4 nA | nA range |
+| quiescent current | ota_ac iq_ua | 45.9 uA | 32.7 uA | 69.0 uA | about 45 to 50 uA at tt |
+| DC gain, worst over +-0.15 V a side | ota_op gain_min_db | 66.4 dB | 67.2 dB | 60.1 dB | 54 dB, 60 dB at tt |
+| worst saturation margin over the swing | ota_op sat_margin_mv | 31.8 mV | 22.8 mV | 22.0 mV | 0 mV |
+| output common mode, worst over the swing | ota_op cm_offset_mv | 1.0 mV | 1.2 mV | 1.3 mV | a few mV |
+| output common mode at +-0.3 V a side | ota_op cm_overload_mv | 1.6 mV | 7.6 mV | 0.4 mV | |
+| unity-gain frequency, integrating-phase load | ota_ac ugf_mhz | 8.2 MHz | 6.5 MHz | 10.6 MHz | 5 MHz at ss_cold |
+| 0.3 V step to 0.01 % | ota_ac settle_ns | 481 ns | 618 ns | 316 ns | 800 ns |
+| peak output current in the 0.3 V step | ota_ac step_ipeak_ua | 142 uA | 137 uA | 132 uA | |
+| 0.6 V step to 0.01 % | ota_ac settle_large_ns | 319 ns | 697 ns | 267 ns | |
+| peak output current in the 0.6 V step | ota_ac large_ipeak_ua | 206 uA | 143 uA | 333 uA | |
+| ADC kick (1 pF a side) | ota_ac kick_mv | 51.7 mV | 50.3 mV | 52.0 mV | |
+| error at the ADC's sampling instant | ota_ac kick_error_uv | 1.7 uV | 0.7 uV | 7.3 uV | 30 uV |
+| differential phase margin, worst phase | stability dm_pm_deg | 77.9 deg | 80.2 deg | 74.8 deg | 55 deg |
+| common-mode phase margin, worst phase | stability cm_pm_deg | 61.8 deg | 62.6 deg | 61.4 deg | 55 deg |
+| peak output current, 0.1 V a side overdrive | ota_op ipeak_ua | 493 uA | 375 uA | 873 uA | |
+| peak over the cell's quiescent current | ota_op ipeak_ratio | 10.7 | 11.5 | 12.7 | 10 |
+| the other output's current over the quiescent current | ota_op ipeak_min_ratio | 8.1 | 8.4 | 10.0 | |
+| peak over one output branch's quiescent current | ota_op ipeak_branch_ratio | 57.7 | 61.5 | 68.2 | |
+| common-mode settling after en | ota_ac cm_settle_ns | 3.17 us | 3.70 us | 2.32 us | |
+| sleep current of the cell | ota_ac ioff_na | 0.23 nA | 0.010 nA | 20.0 nA | nA range |
+
+The peak figures hold both outputs at vocm. The larger current is the sinking output's; the
+sourcing output gets about three quarters of it (ipeak_min_ratio), because the sink boosts are
+made stronger to balance their extra node (see the note on the boost's common mode). In a free
+step the common mode stays within 48 mV of vocm and returns within the step.
 
 The ADC kick is run in the integrating-phase network of ota_ac. Its ratio of feedback factor to
 load is lower than INT3's in the hold phase, and its smaller load takes a larger kick, so the
 figure bounds the output integrator's. The differential margins lie above the 65 to 70 deg
 that the settling target was set for, so the loop is overdamped; settling still holds 800 ns.
+
+The cut before the class-AB rework, run on the ota_ac of commit 2fc5ebf (working copy of commit
+8cd9296 with the OTA of that commit), settled the 0.6 V step in 548, 1657 and 687 ns at tt,
+ss_cold and ff_hot with a peak output current of 40, 26 and 61 uA.
 
 ## Noise
 
