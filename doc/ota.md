@@ -36,8 +36,8 @@ Every path from VDD to VSS passes the short-channel header, which is held off in
 ## Figures
 
 All figures are of the schematic, from `signoff sim signoff/cullalias.toml BENCH --corner X` on
-2026-12-23, ota_op, stability and noise at commit 1bb9e5a and ota_ac at commit 2fc5ebf, which
-has the same OTA netlist and adds the 0.6 V step. Each bench takes the bias block's own current
+2026-12-23, ota_op, stability and noise at commit 1bb9e5a and ota_ac at commit 3a0c0d6, which
+has the same OTA netlist and adds the 0.6 V step and the common-mode excursions. Each bench takes the bias block's own current
 and common modes at its corner from a start-up run of the bias cell. Noise is an estimate from
 kT/C and .noise.
 
@@ -51,8 +51,10 @@ kT/C and .noise.
 | unity-gain frequency, integrating-phase load | ota_ac ugf_mhz | 8.2 MHz | 6.5 MHz | 10.6 MHz | 5 MHz at ss_cold |
 | 0.3 V step to 0.01 % | ota_ac settle_ns | 481 ns | 618 ns | 316 ns | 800 ns |
 | peak output current in the 0.3 V step | ota_ac step_ipeak_ua | 142 uA | 137 uA | 132 uA | |
+| largest output common-mode move in the 0.3 V step | ota_ac step_cm_mv | 27.6 mV | 24.5 mV | 32.8 mV | |
 | 0.6 V step to 0.01 % | ota_ac settle_large_ns | 319 ns | 697 ns | 267 ns | |
 | peak output current in the 0.6 V step | ota_ac large_ipeak_ua | 206 uA | 143 uA | 333 uA | |
+| largest output common-mode move in the 0.6 V step | ota_ac large_cm_mv | 21.9 mV | 20.7 mV | 35.1 mV | |
 | ADC kick (1 pF a side) | ota_ac kick_mv | 51.7 mV | 50.3 mV | 52.0 mV | |
 | error at the ADC's sampling instant | ota_ac kick_error_uv | 1.7 uV | 0.7 uV | 7.3 uV | 30 uV |
 | differential phase margin, worst phase | stability dm_pm_deg | 77.9 deg | 80.2 deg | 74.8 deg | 55 deg |
@@ -66,38 +68,42 @@ kT/C and .noise.
 
 The peak figures hold both outputs at vocm. The larger current is the sinking output's; the
 sourcing output gets about three quarters of it (ipeak_min_ratio), because the sink boosts are
-made stronger to balance their extra node (see the note on the boost's common mode). In a free
-step the common mode stays within 48 mV of vocm and returns within the step.
+made stronger to balance their extra node (see the note on the boost's common mode).
 
 The ADC kick is run in the integrating-phase network of ota_ac. Its ratio of feedback factor to
 load is lower than INT3's in the hold phase, and its smaller load takes a larger kick, so the
 figure bounds the output integrator's. The differential margins lie above the 65 to 70 deg
 that the settling target was set for, so the loop is overdamped; settling still holds 800 ns.
 
-The cut before the class-AB rework, run on the ota_ac of commit 2fc5ebf (working copy of commit
-8cd9296 with the OTA of that commit), settled the 0.6 V step in 548, 1657 and 687 ns at tt,
-ss_cold and ff_hot with a peak output current of 40, 26 and 61 uA.
+The cut before the class-AB rework, run on the ota_ac bench of commit 3a0c0d6 with the OTA of
+commit 8cd9296 (working copy, without the nodesets of the new nodes), settled the 0.6 V step in
+548, 1657 and 687 ns at tt, ss_cold and ff_hot, with a peak output current of 40, 26 and 61 uA
+and a common-mode move of 52.6, 113 and 31.1 mV. Its 0.3 V step moved the common mode by 41.7,
+73.6 and 20.2 mV.
 
 ## Noise
 
 | Term | Share at ff_hot | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | kT/C of the switched branches (ktc_uv) | 62 uV | 53.8 uV | 47.2 uV | 62.0 uV |
-| INT1 white (int1_white_uv) | 45 uV with flicker | 32.2 uV | 28.4 uV | 37.0 uV |
-| INT1 flicker (int1_flicker_uv) | | 21.1 uV | 20.1 uV | 22.1 uV |
-| INT2 white (int2_white_uv) | 35 uV with flicker | 20.6 uV | 18.1 uV | 23.7 uV |
+| INT1 white (int1_white_uv) | 45 uV with flicker | 32.1 uV | 28.3 uV | 36.6 uV |
+| INT1 flicker (int1_flicker_uv) | | 21.1 uV | 20.2 uV | 22.1 uV |
+| INT2 white (int2_white_uv) | 35 uV with flicker | 20.5 uV | 18.0 uV | 23.5 uV |
 | INT2 flicker (int2_flicker_uv) | | 11.0 uV | 10.5 uV | 11.5 uV |
-| INT3 integrating, white (int3_white_uv) | 35 uV with flicker | 15.5 uV | 13.7 uV | 17.8 uV |
+| INT3 integrating, white (int3_white_uv) | 35 uV with flicker | 15.4 uV | 13.6 uV | 17.6 uV |
 | INT3 integrating, flicker (int3_flicker_uv) | | 10.5 uV | 10.0 uV | 11.0 uV |
-| INT3 hold, white (hold3_white_uv) | 35 uV with flicker | 16.2 uV | 14.1 uV | 19.1 uV |
-| INT3 hold, flicker (hold3_flicker_uv) | | 10.5 uV | 9.8 uV | 11.2 uV |
-| total (noise_uv) | 92 uV, limit 106 uV | 75.2 uV | 66.8 uV | 85.6 uV |
-| dynamic range (dr_db) | 67 dB, limit 66 dB | 69.0 dB | 70.0 dB | 67.9 dB |
+| INT3 hold, white (hold3_white_uv) | 35 uV with flicker | 16.3 uV | 14.2 uV | 19.2 uV |
+| INT3 hold, flicker (hold3_flicker_uv) | | 10.6 uV | 9.9 uV | 11.4 uV |
+| total (noise_uv) | 92 uV, limit 106 uV | 75.1 uV | 66.7 uV | 85.4 uV |
+| dynamic range (dr_db) | 67 dB, limit 66 dB | 69.0 dB | 70.1 dB | 67.9 dB |
 
-In the INT1 stage at ff_hot the input pair gives 54 % of the noise power at 300 kHz, the PMOS
-sources 16 %, the sinks 13 %, the loads 12 % and the CMFB devices 3 %. At 1 kHz the pair gives
-59 %, the sinks 16 %, the loads 15 %, the sources 6 % and the CMFB devices 3 % (.noise of the
-noise command's INT1 stage, same run).
+In the INT1 stage at ff_hot the input pair gives 53 % of the noise power at 300 kHz, the PMOS
+sources 17 %, the sinks 14 %, the loads 12 %, the CMFB devices 3 % and the rectifiers and boosts
+0.5 %, most of it the gate current of the sink boosts. At 1 kHz the pair gives 59 %, the sinks
+17 %, the loads 15 %, the sources 6 %, the CMFB devices 3 % and the rectifiers and boosts under
+0.1 %. The slices give under 0.1 % at both frequencies. These shares come from .noise of the
+noise command's INT1 stage, rerun from the run folder of the same run with every device's
+contribution printed.
 
 The kit's rppd resistor makes its thermal noise in .noise: tests/test_rppd_noise.py gives
 1.006, 1.005 and 1.008 times 4kTR for a 250 kohm rppd at res_typ and 27 C, res_bcs and 85 C, and
@@ -107,16 +113,23 @@ noise reaches the differential output only through mismatch.
 ## Whole circuit
 
 `signoff sim signoff/cullalias.toml tone10k --corner tt --samples 0` on 2026-12-23 at commit
-9b5090b, whose OTA and integrator netlists have the same devices as 515c328, gives a gain error of
-0.0020 dB, THD of -104.9 dB and 158.5 uA of supply current. It took 733 s of CPU time
-(/usr/bin/time, user), against 30 to 35 minutes for the first circuit.
+1bb9e5a gives a gain error of 0.0017 dB, THD of -101.0 dB and 152.9 uA of supply current. It
+took 828 s of CPU time (/usr/bin/time, user), against 733 s for the cut of commit 9b5090b (gain
+error 0.0020 dB, THD -104.9 dB, 158.5 uA), because the three OTAs carry 18 more PSP devices.
 
 ## Not met or not run
 
-- The peak output current is 0.94 to 1.43 times the cell's quiescent current against the target
-  of 10. The note on the OTA's class-AB boost gives the three variants that were simulated.
-- Mismatch was not simulated on the OTA's own benches. The offset of the CMFB rests on its tails
-  (64 um2 in weak inversion) and on its mirror (32 um2); the wakeup deck's mismatch row covers
-  the common mode at ready.
+- The peak output current, the figure as ota_op defines it, is 10.7, 11.5 and 12.7 times the
+  cell's quiescent current. The sourcing output reaches 8.1, 8.4 and 10.0 times, so the target
+  of 10 holds for the sinking output only. The note on the OTA's class-AB boost gives the three
+  attempts and why more source current was not kept.
+- Mismatch was run on ota_ac at tt alone, with three samples (`--samples 3`, commit 1bb9e5a):
+  settling took 406 to 476 ns. The offset of the CMFB rests on its tails (64 um2 in weak
+  inversion) and on its mirror (32 um2); the wakeup deck's mismatch row covers the common mode at
+  ready.
+- Of the whole-circuit decks only tone10k at tt was run with this cell. Wakeup, startup, sleep,
+  tone20k, stopband and overload were not rerun, nor tone10k at ss_cold and ff_hot.
+- A sustained overdrive with free outputs, where the stronger sink boost would pull the common
+  mode down, was not simulated beyond the 0.6 V step.
 - The crossings (slow and cold at high supply, fast and hot at low supply) were not run.
 - Every figure is of the schematic; the OTA is not drawn yet.
