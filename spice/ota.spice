@@ -57,7 +57,7 @@ Xrect_b rect_b rect_b vss vss sg13_lv_nmos w=0.8u l=0.3u ng=1 as=0.272p ad=0.272
 * current through mirrors of their own type, so they track over the corners. The sink passes
 * one more node (drive_a), and its wider fingers give it about a third more current than the
 * source. That excess cancels the node's delay, so a step leaves the common mode within a few
-* tens of millivolts, where a statically balanced pair left 100 mV for the CMFB to remove.
+* tens of millivolts, where a statically balanced pair left over 100 mV for the CMFB to remove.
 * The bleeds set each node's dead zone and end each pulse within nanoseconds.
 Xturn_a turn_a rect_a vss vss sg13_lv_nmos w=6.4u l=0.3u ng=2 as=2.176p ad=1.216p ps=14.16u pd=7.16u   $ 8 times rect_a
 Xturn_diode_a turn_a turn_a vdd_on vdd sg13_lv_pmos w=3.4u l=0.3u ng=1 as=1.156p ad=1.156p ps=7.48u pd=7.48u   $ 0.3 um like the boost, for a fast node
