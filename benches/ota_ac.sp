@@ -77,7 +77,7 @@ xadc_cn adc_n 0 cap_cmim w=25.8u l=25.8u
 .nodeset v(xdut.tail)=0.62 v(xdut.left)=0.43 v(xdut.right)=0.43 v(xdut.casc_n)=0.6 v(xdut.bias_n)=0.24
 .nodeset v(xdut.src_p)={vdd-0.28} v(xdut.src_n)={vdd-0.28} v(xdut.snk_p)=0.25 v(xdut.snk_n)=0.25
 .nodeset v(xdut.cm_ref)={vdd-0.55} v(xdut.cm_error)={vdd-0.55} v(xdut.cm_comp)={vdd-0.55}
-.nodeset v(xdut.rect_a)=0.05 v(xdut.rect_b)=0.05 v(xdut.turn_a)={vdd-0.015} v(xdut.turn_b)={vdd-0.015}
+.nodeset v(xdut.rect_a)=0.01 v(xdut.rect_b)=0.01 v(xdut.turn_a)={vdd-0.015} v(xdut.turn_b)={vdd-0.015} v(xdut.drive_a)=0.01 v(xdut.drive_b)=0.01
 .nodeset v(xdut.deg_a1)=0.35 v(xdut.deg_a2)=0.35 v(xdut.deg_b1)=0.35 v(xdut.deg_b2)=0.35
 
 .control
@@ -133,6 +133,8 @@ let outside = abs(vod - v_final) gt 1e-4*abs(v_final - v_start)
 let last = vecmax(outside*index)
 let t_settle = time[last + 1]
 let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
+let vcm_out = (v(out_p) + v(out_n))/2
+let cm_swing = vecmax(abs(vcm_out - vcm_out[vecmax(before)]))
 
 * ADC KICK
 * The step moves the outputs to full scale, +-0.15 V a side, and the ADC's capacitors close onto
@@ -156,6 +158,23 @@ alter @vreset[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
 alter @vreset_b[pulse] = [ 0 0 0 5n 5n 1 2 ]
 alter @vsample[pulse] = [ 0 0 0 5n 5n 1 2 ]
 alter @vsample_b[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
+
+* TWICE FULL SCALE
+* A 0.6 V step holds the pair steered for longer and drives the boosts close to their peak.
+alter @vdrive[pwl] = [ 0 0 100n 0 102n 0.6 ]
+tran 0.5n 2.1u
+let vod = v(out_p) - v(out_n)
+let points = length(vod)
+let index = vector(points)
+let before = (time lt 100n)*index
+let v_start = vod[vecmax(before)]
+let v_final = vod[points - 1]
+let outside = abs(vod - v_final) gt 1e-4*abs(v_final - v_start)
+let last = vecmax(outside*index)
+let t_settle = time[last + 1]
+let i_peak = vecmax(abs(i(vmeter_p))*(time gt 100n))
+let vcm_out = (v(out_p) + v(out_n))/2
+let cm_swing = vecmax(abs(vcm_out - vcm_out[vecmax(before)]))
 alter vdrive dc = 0
 alter @vdrive[pwl] = [ 0 0 1 0 ]
 
@@ -188,9 +207,13 @@ let gain_db = ac1.gain_low
 let ugf_mhz = ac1.ugf/1e6
 let settle_ns = (tran2.t_settle - 100n)/1n
 let step_ipeak_ua = tran2.i_peak*1e6
+let step_cm_mv = tran2.cm_swing*1e3
 let kick_mv = tran3.kick*1e3
 let kick_error_uv = tran3.kick_error*1e6
-let cm_settle_ns = (tran4.t_cm - 100n)/1n
+let settle_large_ns = (tran4.t_settle - 100n)/1n
+let large_ipeak_ua = tran4.i_peak*1e6
+let large_cm_mv = tran4.cm_swing*1e3
+let cm_settle_ns = (tran5.t_cm - 100n)/1n
 echo "ibias_ua = $&tran1.ib_ua"
 echo "iq_ua = $&op1.iq"
 echo "ibranch_ua = $&op1.ibranch"
@@ -198,8 +221,12 @@ echo "gain_db = $&gain_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "settle_ns = $&settle_ns"
 echo "step_ipeak_ua = $&step_ipeak_ua"
+echo "step_cm_mv = $&step_cm_mv"
 echo "kick_mv = $&kick_mv"
 echo "kick_error_uv = $&kick_error_uv"
+echo "settle_large_ns = $&settle_large_ns"
+echo "large_ipeak_ua = $&large_ipeak_ua"
+echo "large_cm_mv = $&large_cm_mv"
 echo "cm_settle_ns = $&cm_settle_ns"
 echo "ioff_na = $&ioff"
 .endc
