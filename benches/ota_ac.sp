@@ -73,9 +73,9 @@ xadc_cp adc_p 0 cap_cmim w=25.8u l=25.8u
 xadc_cn adc_n 0 cap_cmim w=25.8u l=25.8u
 
 * Rough levels of every OTA node, from which the operating point converges directly.
-.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(ib)={vdd-0.66} v(xdut.pg)={vdd-0.58} v(xdut.vdd_on)={vdd-0.015}
-.nodeset v(xdut.tail)=0.62 v(xdut.left)=0.43 v(xdut.right)=0.43 v(xdut.casc_n)=0.6 v(xdut.bias_n)=0.24
-.nodeset v(xdut.src_p)={vdd-0.28} v(xdut.src_n)={vdd-0.28} v(xdut.snk_p)=0.25 v(xdut.snk_n)=0.25
+.nodeset v(out_p)={vdd/2} v(out_n)={vdd/2} v(ib)={vdd-0.57} v(xdut.pg)={vdd-0.5} v(xdut.vdd_on)={vdd-0.005}
+.nodeset v(xdut.tail)=0.62 v(xdut.left)=0.36 v(xdut.right)=0.36 v(xdut.casc_n)=0.6 v(xdut.bias_n)=0.24
+.nodeset v(xdut.src_p)={vdd-0.21} v(xdut.src_n)={vdd-0.21} v(xdut.snk_p)=0.25 v(xdut.snk_n)=0.25
 .nodeset v(xdut.cm_ref)={vdd-0.55} v(xdut.cm_error)={vdd-0.55} v(xdut.cm_comp)={vdd-0.55}
 .nodeset v(xdut.rect_a)=0.01 v(xdut.rect_b)=0.01 v(xdut.turn_a)={vdd-0.015} v(xdut.turn_b)={vdd-0.015} v(xdut.drive_a)=0.01 v(xdut.drive_b)=0.01
 .nodeset v(xdut.deg_a1)=0.35 v(xdut.deg_a2)=0.35 v(xdut.deg_b1)=0.35 v(xdut.deg_b2)=0.35

@@ -54,9 +54,9 @@ rdc_p dc_p vgp 1e7
 rdc_n dc_n vgn 1e7
 * Every analysis repeats the operating point of six OTAs, which converges from these rough
 * levels.
-.nodeset v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={0.225*vdd} v(vgn)={0.225*vdd} v(ibias)={vdd-0.66}
-.nodeset v(xota.pg)={vdd-0.58} v(xota.vdd_on)={vdd-0.015} v(xota.tail)=0.62 v(xota.left)=0.43 v(xota.right)=0.43
-.nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.28} v(xota.src_n)={vdd-0.28}
+.nodeset v(drvp)={vdd/2} v(drvn)={vdd/2} v(vgp)={0.225*vdd} v(vgn)={0.225*vdd} v(ibias)={vdd-0.57}
+.nodeset v(xota.pg)={vdd-0.5} v(xota.vdd_on)={vdd-0.005} v(xota.tail)=0.62 v(xota.left)=0.36 v(xota.right)=0.36
+.nodeset v(xota.casc_n)=0.6 v(xota.bias_n)=0.24 v(xota.src_p)={vdd-0.21} v(xota.src_n)={vdd-0.21}
 .nodeset v(xota.snk_p)=0.25 v(xota.snk_n)=0.25 v(xota.cm_ref)={vdd-0.55} v(xota.cm_error)={vdd-0.55}
 .nodeset v(xota.cm_comp)={vdd-0.55} v(xota.rect_a)=0.01 v(xota.rect_b)=0.01 v(xota.turn_a)={vdd-0.015}
 .nodeset v(xota.turn_b)={vdd-0.015} v(xota.drive_a)=0.01 v(xota.drive_b)=0.01
