@@ -24,8 +24,9 @@ are not run at the crossings.
 
 ## Run
 
-The results below come from `make crossings` on 2026-12-23, commit 50eef77 (schematic, no
-mismatch). The 24 runs took 88 CPU-seconds. Every run went to its end, and one row was missed.
+The results below come from `make crossings` on 2026-12-23 at commit 5589998 (schematic, no
+mismatch). The 24 bench runs, with ota_op also running each crossing at 1.14 V for the row
+ota_saturation_low_supply, took 306 CPU-seconds. Every run went to its end, and every row held.
 
 A row of the specification or one of our own is judged by signoff. The other figures are held to
 the block targets in the Filter and Budgets sections of the Cullalias architecture, or to the
@@ -35,32 +36,33 @@ crossing. The sleep currents of the three OTAs and the bias share one budget of 
 
 ### OTA
 
-The OTA is being redesigned, so these results are provisional and `make crossings` is to be
-repeated on the new cell.
-
 | Figure | Limit or target | ss_cold_typ | ff_hot_low | ss_cold_bcs | ff_hot_wcs | Status |
 |---|---|---|---|---|---|---|
-| ota_op sat_margin_mv (row ota_saturation) | at least 0 mV | 29.0 | -29.9 | 29.9 | 21.7 | missed at ff_hot_low |
-| ota_op gain_min_db | at least 54 dB | 65.8 | 60.5 | 65.8 | 65.5 | met |
-| ota_op cm_offset_mv | none | 1.74 | 2.38 | 2.20 | 2.37 | |
-| ota_ac gain_db | at least 54 dB | 66.3 | 64.9 | 66.3 | 66.1 | met |
-| ota_ac ugf_mhz | at least 5 MHz | 12.8 | 13.6 | 14.3 | 11.2 | met |
-| ota_ac settle_ns | at most 800 ns | 173 | 466 | 162 | 190 | met |
-| ota_ac ipeak_ratio | at least 10 | 0.71 | 0.57 | 0.69 | 0.61 | missed everywhere |
-| ota_ac iq_ua | at most 50 uA | 39.0 | 47.3 | 39.0 | 48.0 | met |
-| ota_ac ioff_na | shared, see below | 0.007 | 8.1 | 0.007 | 8.5 | met |
-| stability dm_pm_deg (row pm_dm) | at least 55 deg | 69.6 | 64.8 | 67.4 | 69.2 | met |
-| stability cm_pm_deg (row pm_cm) | at least 55 deg | 65.4 | 62.4 | 63.2 | 66.8 | met |
+| ota_op sat_margin_mv (row ota_saturation) | at least 0 mV | 24.5 | 16.7 | 17.2 | 20.4 | met |
+| ota_op gain_min_db (row ota_dc_gain) | at least 54 dB | 67.1 | 58.7 | 67.1 | 59.6 | met |
+| ota_op cm_offset_mv (row ota_cm_offset) | at most 5 mV | 0.90 | 0.69 | 0.92 | 0.66 | met |
+| ota_op ipeak_ratio | at least 10 | 12.5 | 13.2 | 12.0 | 13.0 | met |
+| ota_op ipeak_min_ratio | none (sourcing output) | 9.4 | 11.0 | 9.1 | 10.0 | |
+| ota_ac gain_db | at least 54 dB | 67.2 | 59.3 | 67.3 | 59.8 | met |
+| ota_ac ugf_mhz | at least 5 MHz | 7.66 | 9.78 | 9.30 | 7.27 | met |
+| ota_ac settle_ns (row ota_settling) | at most 800 ns | 517 | 335 | 558 | 457 | met |
+| ota_ac settle_large_ns | none | 417 | 366 | 486 | 335 | |
+| ota_ac kick_error_uv (row ota_adc_kick) | at most 30 uV | 1.21 | 2.78 | 0.05 | 9.45 | met |
+| ota_ac iq_ua | at most 50 uA | 35.9 | 66.3 | 40.0 | 56.7 | above at ff_hot_low and ff_hot_wcs |
+| ota_ac ioff_na | shared, see below | 0.013 | 28.1 | 0.013 | 29.8 | met |
+| stability dm_pm_deg (row pm_dm) | at least 55 deg | 77.6 | 74.2 | 75.7 | 76.9 | met |
+| stability cm_pm_deg (row pm_cm) | at least 55 deg | 60.5 | 61.3 | 58.8 | 64.0 | met |
 
-- ota_saturation is missed at ff_hot_low. The worst devices are the CMFB sense transistors
-  (xsense_a, xsense_b) on the high output at full-scale swing. The note on the CMFB sense pair at
-  the fast, hot, low-supply crossing gives the node voltages.
-- ipeak_ratio (peak output current over quiescent current in the 0.3 V step) is 0.57 to 0.71
-  against a target of 10. It is 0.66, 0.73 and 0.58 at tt, ss_cold and ff_hot too (ota_ac,
-  `signoff sim crossings/crossings.toml ota_ac` at those corners, same day and circuit), so the
-  miss belongs to the present OTA and not to the crossings.
-- Settling is slowest at ff_hot_low (466 ns against 190 to 257 ns at ff_hot and ff_hot_wcs), which
-  is still within the 800 ns target.
+- ff_hot_low is the crossing of the row ota_saturation_low_supply, which holds it in CI as
+  ff_hot at 1.14 V. Its worst device is the input pair (16.7 mV), and the PMOS output cascode
+  keeps 21.7 mV. The note on the output stacks at 1.14 V gives the cause and the three attempts.
+- The lowest common-mode margin is at ss_cold_bcs (58.8 deg). The cell of commit 501dae3 gave
+  59.4 deg there (`signoff sim crossings/crossings.toml stability --corner ss_cold_bcs` on a
+  working copy with that netlist, same day).
+- The quiescent current follows the bias current, which is 1.2 to 1.4 times that of tt at the
+  fast crossings, so the cell draws more than its tt budget of 50 uA there. It does so at the CI
+  corner ff_hot too (68.9 uA, OTA document), and the cell of commit 501dae3 drew 66.4 uA at
+  ff_hot_low (ota_op iq_ua, same day), so this is not new with the crossings.
 
 ### Bias
 
@@ -76,7 +78,7 @@ repeated on the new cell.
 | vicm_err_mv | at most 1 mV (row vicm_at_release) | 0.37 | 0.10 | 0.35 | 0.07 | met |
 
 vicm at ff_hot_wcs (0.297 V) is 3 mV inside the top of its range. The three OTAs and the bias
-draw 48 nA asleep at ff_hot_wcs and 44 nA at ff_hot_low, against their 200 nA.
+draw 112 nA asleep at ff_hot_wcs and 104 nA at ff_hot_low, against their 200 nA.
 
 ### Clock generator
 
@@ -101,6 +103,7 @@ ss_cold. tgate.spice and nswitch.spice were left as they are.
 
 ## Open
 
-- ota_saturation at ff_hot_low, in the OTA under redesign.
-- The OTA's peak-current target, missed at every corner.
 - The whole-circuit decks (tone, wake-up, overload) have not been run at any crossing.
+- No mismatch was run at the crossings.
+- The OTA's quiescent current at the fast crossings lies above the 50 uA budget of tt, as it does
+  at ff_hot.

@@ -8,21 +8,28 @@ load, one NMOS sink and one PMOS source per side. The cell has 56 transistors (5
 before the class-AB rework, 57 in the first cut).
 
 Class-AB action comes from two rectifiers and two boost chains that sit on the outputs. Each
-input device has a slice of a tenth of its width whose drain feeds a rectifier node. A copy of
-0.57 times the opposite load and a 0.2 uA bleed pull the node down, so it rises only once the
+input device has a slice of 7 fingers beside its 60 whose drain feeds a rectifier node. A copy of
+0.67 times the opposite load and a 0.2 uA bleed pull the node down, so it rises only once the
 pair is steered past 0.85/0.15. The rectified current is mirrored 8 times into a PMOS diode,
 which drives a source boost on one output, and once more through an NMOS diode into a sink boost
 on the other output, each 19 times its diode. Because the slice follows the input voltage
 directly, a boost stops within a few nanoseconds of the error entering the dead zone. Every
 node of the chain has a bleed, which ends the pulse tails. At rest the copy holds the rectifier
 node near 0 V, every device behind it is off, and the chain adds no current and no noise. The
-fixed tail carries 19.2 uA, so the main devices keep the 17.5 uA of the cut before.
+fixed tail carries 19.2 uA, of which the pair takes 17.2 uA.
 
 The CMFB has one degenerated pair per output against vocm, working into a PMOS mirror, and the
 error current is integrated on a 4 pF MIM capacitor with a 250 kohm zero resistor. The CMFB
 devices supply the part of each sink's current that the fixed source leaves.
 
 Every path from VDD to VSS passes the short-channel header, which is held off in sleep.
+
+The output stacks are sized for 1.14 V, fast and hot, where the top of the swing (vocm + 0.15 V)
+leaves a PMOS source and its cascode 0.41 V. Every mirror on pg runs at W/L 0.8 (4.8 um fingers at
+6 um), so the sources' Vdsat is 213 mV there, and the cascodes are 192 um wide in deep weak
+inversion. Their gates sit 78 mV below pg at tt (61 to 105 mV over the corners), across a
+15.4 kohm rppd in the reference branch. The note on the output stacks at 1.14 V gives the three
+attempts.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -36,35 +43,36 @@ Every path from VDD to VSS passes the short-channel header, which is held off in
 ## Figures
 
 All figures are of the schematic, from `signoff sim signoff/cullalias.toml BENCH --corner X` on
-2026-12-23, ota_op, stability and noise at commit 1bb9e5a and ota_ac at commit 3a0c0d6, which
-has the same OTA netlist and adds the 0.6 V step and the common-mode excursions. Each bench takes the bias block's own current
-and common modes at its corner from a start-up run of the bias cell. Noise is an estimate from
-kT/C and .noise.
+2026-12-23 at commit 5589998. Each bench takes the bias block's own current and common modes at
+its corner from a start-up run of the bias cell. Noise is an estimate from kT/C and .noise. The
+ota_op bench also runs each corner at 1.14 V for the row ota_saturation_low_supply, which is
+judged at ff_hot.
 
 | Figure | Bench | tt | ss_cold | ff_hot | Target |
 |---|---|---|---|---|---|
-| quiescent current | ota_ac iq_ua | 45.9 uA | 32.7 uA | 69.0 uA | about 45 to 50 uA at tt |
-| DC gain, worst over +-0.15 V a side | ota_op gain_min_db | 66.4 dB | 67.2 dB | 60.1 dB | 54 dB, 60 dB at tt |
-| worst saturation margin over the swing | ota_op sat_margin_mv | 31.8 mV | 22.8 mV | 22.0 mV | 0 mV |
-| output common mode, worst over the swing | ota_op cm_offset_mv | 1.0 mV | 1.2 mV | 1.3 mV | a few mV |
-| output common mode at +-0.3 V a side | ota_op cm_overload_mv | 1.6 mV | 7.6 mV | 0.4 mV | |
-| unity-gain frequency, integrating-phase load | ota_ac ugf_mhz | 8.2 MHz | 6.5 MHz | 10.6 MHz | 5 MHz at ss_cold |
-| 0.3 V step to 0.01 % | ota_ac settle_ns | 481 ns | 618 ns | 316 ns | 800 ns |
-| peak output current in the 0.3 V step | ota_ac step_ipeak_ua | 142 uA | 137 uA | 132 uA | |
-| largest output common-mode move in the 0.3 V step | ota_ac step_cm_mv | 27.6 mV | 24.5 mV | 32.8 mV | |
-| 0.6 V step to 0.01 % | ota_ac settle_large_ns | 319 ns | 697 ns | 267 ns | |
-| peak output current in the 0.6 V step | ota_ac large_ipeak_ua | 206 uA | 143 uA | 333 uA | |
-| largest output common-mode move in the 0.6 V step | ota_ac large_cm_mv | 21.9 mV | 20.7 mV | 35.1 mV | |
-| ADC kick (1 pF a side) | ota_ac kick_mv | 51.7 mV | 50.3 mV | 52.0 mV | |
-| error at the ADC's sampling instant | ota_ac kick_error_uv | 1.7 uV | 0.7 uV | 7.3 uV | 30 uV |
-| differential phase margin, worst phase | stability dm_pm_deg | 77.9 deg | 80.2 deg | 74.8 deg | 55 deg |
-| common-mode phase margin, worst phase | stability cm_pm_deg | 61.8 deg | 62.6 deg | 61.4 deg | 55 deg |
-| peak output current, 0.1 V a side overdrive | ota_op ipeak_ua | 493 uA | 375 uA | 873 uA | |
-| peak over the cell's quiescent current | ota_op ipeak_ratio | 10.7 | 11.5 | 12.7 | 10 |
-| the other output's current over the quiescent current | ota_op ipeak_min_ratio | 8.1 | 8.4 | 10.0 | |
-| peak over one output branch's quiescent current | ota_op ipeak_branch_ratio | 57.7 | 61.5 | 68.2 | |
-| common-mode settling after en | ota_ac cm_settle_ns | 3.17 us | 3.70 us | 2.32 us | |
-| sleep current of the cell | ota_ac ioff_na | 0.23 nA | 0.010 nA | 20.0 nA | nA range |
+| quiescent current | ota_ac iq_ua | 45.7 uA | 32.6 uA | 68.9 uA | about 45 to 50 uA at tt |
+| DC gain, worst over +-0.15 V a side | ota_op gain_min_db | 66.3 dB | 67.1 dB | 60.3 dB | 54 dB, 60 dB at tt |
+| worst saturation margin over the swing | ota_op sat_margin_mv | 35.1 mV | 25.3 mV | 23.9 mV | 0 mV |
+| the same at 1.14 V | ota_op sat_margin_mv, vdd 1.14 | 34.1 mV | 25.3 mV | 16.7 mV | 0 mV at ff_hot |
+| output common mode, worst over the swing | ota_op cm_offset_mv | 0.56 mV | 0.88 mV | 0.73 mV | a few mV |
+| output common mode at +-0.3 V a side | ota_op cm_overload_mv | 1.2 mV | 7.2 mV | 1.1 mV | |
+| unity-gain frequency, integrating-phase load | ota_ac ugf_mhz | 8.0 MHz | 6.4 MHz | 10.3 MHz | 5 MHz at ss_cold |
+| 0.3 V step to 0.01 % | ota_ac settle_ns | 442 ns | 626 ns | 284 ns | 800 ns |
+| peak output current in the 0.3 V step | ota_ac step_ipeak_ua | 142 uA | 139 uA | 107 uA | |
+| largest output common-mode move in the 0.3 V step | ota_ac step_cm_mv | 28.0 mV | 24.5 mV | 31.1 mV | |
+| 0.6 V step to 0.01 % | ota_ac settle_large_ns | 338 ns | 678 ns | 245 ns | |
+| peak output current in the 0.6 V step | ota_ac large_ipeak_ua | 192 uA | 150 uA | 300 uA | |
+| largest output common-mode move in the 0.6 V step | ota_ac large_cm_mv | 19.2 mV | 19.3 mV | 31.8 mV | |
+| ADC kick (1 pF a side) | ota_ac kick_mv | 51.3 mV | 50.0 mV | 51.6 mV | |
+| error at the ADC's sampling instant | ota_ac kick_error_uv | 1.3 uV | 0.5 uV | 6.9 uV | 30 uV |
+| differential phase margin, worst phase | stability dm_pm_deg | 76.7 deg | 79.2 deg | 73.4 deg | 55 deg |
+| common-mode phase margin, worst phase | stability cm_pm_deg | 61.3 deg | 61.9 deg | 60.9 deg | 55 deg |
+| peak output current, 0.1 V a side overdrive | ota_op ipeak_ua | 545 uA | 421 uA | 897 uA | |
+| peak over the cell's quiescent current | ota_op ipeak_ratio | 11.9 | 12.9 | 13.0 | 10 |
+| the other output's current over the quiescent current | ota_op ipeak_min_ratio | 9.1 | 9.6 | 10.3 | |
+| peak over one output branch's quiescent current | ota_op ipeak_branch_ratio | 64.6 | 70.0 | 70.8 | |
+| common-mode settling after en | ota_ac cm_settle_ns | 2.57 us | 3.47 us | 1.35 us | |
+| sleep current of the cell | ota_ac ioff_na | 0.34 nA | 0.013 nA | 29.8 nA | nA range |
 
 The peak figures hold both outputs at vocm. The larger current is the sinking output's; the
 sourcing output gets about three quarters of it (ipeak_min_ratio), because the sink boosts are
@@ -86,18 +94,20 @@ and a common-mode move of 52.6, 113 and 31.1 mV. Its 0.3 V step moved the common
 | Term | Share at ff_hot | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | kT/C of the switched branches (ktc_uv) | 62 uV | 53.8 uV | 47.2 uV | 62.0 uV |
-| INT1 white (int1_white_uv) | 45 uV with flicker | 32.1 uV | 28.3 uV | 36.6 uV |
-| INT1 flicker (int1_flicker_uv) | | 21.1 uV | 20.2 uV | 22.1 uV |
-| INT2 white (int2_white_uv) | 35 uV with flicker | 20.5 uV | 18.0 uV | 23.5 uV |
+| INT1 white (int1_white_uv) | 45 uV with flicker | 33.2 uV | 29.2 uV | 38.0 uV |
+| INT1 flicker (int1_flicker_uv) | | 21.2 uV | 20.2 uV | 22.2 uV |
+| INT2 white (int2_white_uv) | 35 uV with flicker | 21.2 uV | 18.6 uV | 24.4 uV |
 | INT2 flicker (int2_flicker_uv) | | 11.0 uV | 10.5 uV | 11.5 uV |
-| INT3 integrating, white (int3_white_uv) | 35 uV with flicker | 15.4 uV | 13.6 uV | 17.6 uV |
-| INT3 integrating, flicker (int3_flicker_uv) | | 10.5 uV | 10.0 uV | 11.0 uV |
-| INT3 hold, white (hold3_white_uv) | 35 uV with flicker | 16.3 uV | 14.2 uV | 19.2 uV |
+| INT3 integrating, white (int3_white_uv) | 35 uV with flicker | 16.0 uV | 14.1 uV | 18.3 uV |
+| INT3 integrating, flicker (int3_flicker_uv) | | 10.6 uV | 10.1 uV | 11.0 uV |
+| INT3 hold, white (hold3_white_uv) | 35 uV with flicker | 16.9 uV | 14.7 uV | 19.9 uV |
 | INT3 hold, flicker (hold3_flicker_uv) | | 10.6 uV | 9.9 uV | 11.4 uV |
-| total (noise_uv) | 92 uV, limit 106 uV | 75.1 uV | 66.7 uV | 85.4 uV |
-| dynamic range (dr_db) | 67 dB, limit 66 dB | 69.0 dB | 70.1 dB | 67.9 dB |
+| total (noise_uv) | 92 uV, limit 106 uV | 76.1 uV | 67.5 uV | 86.5 uV |
+| dynamic range (dr_db) | 67 dB, limit 66 dB | 68.9 dB | 69.9 dB | 67.8 dB |
 
-In the INT1 stage at ff_hot the input pair gives 53 % of the noise power at 300 kHz, the PMOS
+The shares below are of the cell of commit 1bb9e5a and were not rerun for the wider sources,
+loads and sinks of commit 8302e7c, which raised the white terms by 3 to 4 %. In the INT1 stage at
+ff_hot the input pair gives 53 % of the noise power at 300 kHz, the PMOS
 sources 17 %, the sinks 14 %, the loads 12 %, the CMFB devices 3 % and the rectifiers and boosts
 0.5 %, most of it the gate current of the sink boosts. At 1 kHz the pair gives 59 %, the sinks
 17 %, the loads 15 %, the sources 6 %, the CMFB devices 3 % and the rectifiers and boosts under
@@ -119,17 +129,19 @@ error 0.0020 dB, THD -104.9 dB, 158.5 uA), because the three OTAs carry 18 more 
 
 ## Not met or not run
 
-- The peak output current, the figure as ota_op defines it, is 10.7, 11.5 and 12.7 times the
-  cell's quiescent current. The sourcing output reaches 8.1, 8.4 and 10.0 times, so the target
-  of 10 holds for the sinking output only. The note on the OTA's class-AB boost gives the three
-  attempts and why more source current was not kept.
+- The peak output current, the figure as ota_op defines it, is 11.9, 12.9 and 13.0 times the
+  cell's quiescent current. The sourcing output reaches 9.1, 9.6 and 10.3 times, so for that
+  output the target of 10 holds at ff_hot only. The note on the OTA's class-AB boost gives the
+  three attempts and why more source current was not kept.
 - Mismatch was run on ota_ac at tt alone, with three samples (`--samples 3`, commit 1bb9e5a):
-  settling took 406 to 476 ns. The offset of the CMFB rests on its tails (64 um2 in weak
+  settling took 406 to 476 ns. It was not rerun on the cell of commit 8302e7c. The offset of the CMFB rests on its tails (64 um2 in weak
   inversion) and on its mirror (32 um2); the wakeup deck's mismatch row covers the common mode at
   ready.
-- Of the whole-circuit decks only tone10k at tt was run with this cell. Wakeup, startup, sleep,
-  tone20k, stopband and overload were not rerun, nor tone10k at ss_cold and ff_hot.
+- Of the whole-circuit decks only tone10k at tt was run, and only with the cell of commit
+  1bb9e5a. None was run with the cell of commit 8302e7c. Wakeup, startup, sleep, tone20k,
+  stopband and overload were not rerun, nor tone10k at ss_cold and ff_hot.
 - A sustained overdrive with free outputs, where the stronger sink boost would pull the common
   mode down, was not simulated beyond the 0.6 V step.
-- The crossings (slow and cold at high supply, fast and hot at low supply) were not run.
+- The block benches were run at the four crossings by `make crossings` at commit 5589998, and
+  every row held (see the document on the crossing corners). The whole-circuit decks were not.
 - Every figure is of the schematic; the OTA is not drawn yet.

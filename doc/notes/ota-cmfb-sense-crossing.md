@@ -15,3 +15,9 @@ stays missed at that crossing until `make crossings` passes on the new cell.
 Runs: ota_op at ff_hot_low (`make crossings`, 2026-12-23, commit 50eef77), and the same run folder
 rerun in ngspice with each point's worst device and node voltages printed. ota_op at ff_hot and
 ss_cold from `signoff sim crossings/crossings.toml ota_op` on the same day and circuit.
+
+On the cell of commit 5589998 the sense transistor keeps 18.3 mV at ff_hot_low, and the worst
+device there is the input pair at 16.7 mV. The wider header of that cell drops 7 mV instead of
+11 mV, which lifts cm_ref by the difference (see the note on the output stacks at 1.14 V).
+Runs: `make crossings` at commit 5589998 (2026-12-23) and a scratch operating-point deck built
+from an ota_op run folder at that crossing with the netlist of that commit.
