@@ -3,12 +3,11 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 CELL_LIB := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-CELL_VERILOG := $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v $(KIT)/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 CONFIG := signoff/cullalias.toml
 
-.PHONY: all setup sequencer cosim caps views unit test signoff sim-tt clean
+.PHONY: all setup sequencer caps views unit test signoff sim-tt clean
 
-all: setup sequencer cosim caps
+all: setup sequencer caps
 
 # PYTHON PACKAGES
 setup: build/setup.done
@@ -31,15 +30,18 @@ build/sequencer/sequencer.json: rtl/sequencer.sv
 build/sequencer/sequencer_gates.spice: build/sequencer/sequencer.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< $(CELL_SPICE) --top sequencer --output $@
 
-sequencer: build/sequencer/sequencer_gates.spice
-
-# SEQUENCER CO-SIMULATION IMAGE
-build/sequencer.vvp: benches/cosim/sequencer_cosim.sv rtl/sequencer.sv
+# SEQUENCER LOGIC VIEW
+# Generic gates and flops for XSPICE, which steps back with ngspice where a co-simulation cannot.
+build/sequencer/sequencer_logic.json: rtl/sequencer.sv
 	mkdir -p $(@D)
-	iverilog -g2012 -gno-specify -o $@ -s sequencer_cosim $^ $(CELL_VERILOG) 2>&1 | { grep -v 'sorry: ifnone' || true; }
-	test -s $@
+	yosys -q -l $(@D)/logic.log -p "read_liberty -lib $(CELL_LIB); read_slang $<; \
+	  synth -top sequencer -flatten; dffunmap; abc -g AND,NAND,OR,NOR,XOR,XNOR; \
+	  opt; opt_clean -purge; stat; write_json $@"
 
-cosim: build/sequencer.vvp
+build/sequencer/sequencer_logic.spice: build/sequencer/sequencer_logic.json scripts/netlist_to_xspice.py scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_xspice.py $< $(CELL_SPICE) --top sequencer --output $@
+
+sequencer: build/sequencer/sequencer_gates.spice build/sequencer/sequencer_logic.spice
 
 # LADDER CAPACITORS
 caps: build/ladder_caps.spice
@@ -49,8 +51,9 @@ build/ladder_caps.spice: scripts/design_ladder.py build/setup.done
 
 # COMMITTED VIEWS
 # signoff compares the committed copies with these builds.
-views: build/sequencer/sequencer_gates.spice build/ladder_caps.spice
+views: build/sequencer/sequencer_gates.spice build/sequencer/sequencer_logic.spice build/ladder_caps.spice
 	cp build/sequencer/sequencer_gates.spice spice/sequencer_gates.spice
+	cp build/sequencer/sequencer_logic.spice spice/sequencer_logic.spice
 	cp build/ladder_caps.spice spice/ladder_caps.spice
 
 # TESTS AND SIGN-OFF
