@@ -5,19 +5,19 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.5u 5n 5n 995n 2u)
 vrun run 0 pwl(0 0 6.2u 0 6.205u {vdd})
 
-xclkgen clk run p1 p1b p1d p1db p2 p2b p2d p2db vdd 0 clkgen
+xclkgen clk run p1 p1d p1db p2 p2d p2db vdd 0 clkgen
 
 * SWITCH LOADS
-c_p1 p1 0 0.5p
-c_p1b p1b 0 0.5p
-c_p1d p1d 0 0.5p
-c_p1db p1db 0 0.5p
-c_p2 p2 0 0.5p
-c_p2b p2b 0 0.5p
-c_p2d p2d 0 0.5p
-c_p2db p2db 0 0.5p
+* The macro's gates and wiring outside clkgen: six top-plate NMOS (3 fF each) on p1 and p2,
+* 15 or 16 transmission gates on each delayed line (10 fF NMOS, 6 fF PMOS) and 50 fF of wire.
+c_p1 p1 0 70f
+c_p1d p1d 0 0.22p
+c_p1db p1db 0 0.15p
+c_p2 p2 0 70f
+c_p2d p2d 0 0.22p
+c_p2db p2db 0 0.15p
 
-.save vdd#branch clk p1 p1b p1d p1db p2 p2b p2d p2db
+.save vdd#branch clk p1 p1d p1db p2 p2d p2db
 .control
 set num_threads=1
 tran 5n 13u
@@ -27,9 +27,7 @@ let isupply = -vdd#branch
 
 * SLEEP WITH CLK RUNNING
 meas tran ioff avg isupply from=1u to=6u
-meas tran p1b_low min v(p1b) from=1u to=6u
 meas tran p1db_low min v(p1db) from=1u to=6u
-meas tran p2b_low min v(p2b) from=1u to=6u
 meas tran p2db_low min v(p2db) from=1u to=6u
 meas tran true_high max v(p1) from=1u to=6u
 
@@ -41,13 +39,13 @@ meas tran p2_rise when v(p2)=vhalf rise=1 td=9u
 meas tran p2_fall when v(p2)=vhalf fall=1 td=10u
 meas tran p2d_fall when v(p2d)=vhalf fall=1 td=10u
 meas tran p1_rise_next when v(p1)=vhalf rise=1 td=10u
-meas tran p1b_rise when v(p1b)=vhalf rise=1 td=9u
+meas tran p1db_rise when v(p1db)=vhalf rise=1 td=9u
 meas tran p1_fall_10 when v(p1)=0.1*vsup fall=1 td=9.4u
 meas tran p1_fall_90 when v(p1)=0.9*vsup fall=1 td=9.4u
 meas tran p1_rise_10 when v(p1)=0.1*vsup rise=1 td=8.4u
 meas tran p1_rise_90 when v(p1)=0.9*vsup rise=1 td=8.4u
-meas tran p1b_fall_10 when v(p1b)=0.1*vsup fall=1 td=8.4u
-meas tran p1b_fall_90 when v(p1b)=0.9*vsup fall=1 td=8.4u
+meas tran p1db_fall_10 when v(p1db)=0.1*vsup fall=1 td=8.4u
+meas tran p1db_fall_90 when v(p1db)=0.9*vsup fall=1 td=8.4u
 
 * BOTH PHASES HIGH AT ONCE, FROM THE RUN EDGE ON
 let low12 = (v(p1d) + v(p2) - abs(v(p1d) - v(p2)))/2
@@ -65,18 +63,18 @@ let delay1 = p1d_fall - p1_fall
 let delay2 = p2d_fall - p2_fall
 compose overlap_list values $&overlap12 $&overlap21
 compose delay_list values $&delay1 $&delay2
-compose comp_list values $&p1b_low $&p1db_low $&p2b_low $&p2db_low
+compose comp_list values $&p1db_low $&p2db_low
 let nonoverlap_ns = vecmin(overlap_list)*1e9
 let nonoverlap_max_ns = vecmax(overlap_list)*1e9
 let delay_ns = vecmin(delay_list)*1e9
 let delay_max_ns = vecmax(delay_list)*1e9
 let gap_ns = (p2_rise - p1d_fall)*1e9
-let skew_ns = (p1b_rise - p1_fall)*1e9
+let skew_ns = (p1db_rise - p1d_fall)*1e9
 let fall_time = p1_fall_10 - p1_fall_90
 let rise_time = p1_rise_90 - p1_rise_10
 compose edge_list values $&fall_time $&rise_time
 let edge_ns = vecmax(edge_list)*1e9
-let comp_edge_ns = (p1b_fall_10 - p1b_fall_90)*1e9
+let comp_edge_ns = (p1db_fall_10 - p1db_fall_90)*1e9
 let irun_ua = irun*1e6
 let ioff_na = ioff*1e9
 let comp_sleep_v = vecmin(comp_list)

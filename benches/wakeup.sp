@@ -1,6 +1,6 @@
 * Cullalias, second wake-up after a full-scale burst and a short sleep
 .param fin=10k ain=0.6 en_delay=0
-.include spice/sequencer_gates.spice
+.include spice/sequencer_logic.spice
 .include benches/include/filter_circuit.sp
 
 * The first wake-up is followed by a burst at twice full scale (ain is the differential peak)
@@ -11,6 +11,8 @@ ren en_src en 200
 .save v(en) v(ready) v(xdut.int_rst) v(xdut.vicm) v(vdd)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(outp) v(outn)
 .control
+* XSPICE gates make ngspice cut trtol to 1. The analog blocks keep the usual 7.
+set xtrtol=7
 tran 0.5u 60u 0 0.1u
 let half = vecmax(v(vdd)) / 2
 meas tran t_en when v(en)=0.55 rise=2

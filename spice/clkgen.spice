@@ -1,4 +1,4 @@
-.subckt clkgen clk run p1 p1b p1d p1db p2 p2b p2d p2db vdd vss
+.subckt clkgen clk run p1 p1d p1db p2 p2d p2db vdd vss
 
 * RUN CONTROL
 xp_run_b run_b run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter
@@ -9,89 +9,77 @@ xp_head vcore run_b vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8 as=7.28p ad=6.08p ps=
 xc_vcore vcore vss cparasitic c=50f
 
 * CLOCK INPUT
-xp_clk_b clk_b clk vcore vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum inverter
-xn_clk_b clk_b clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter
+* Every stage ahead of the drivers has a long channel. The kit's PSP103 has no Newton voltage
+* limiting, and a timestep that spans a fast edge sent its iterates far outside the rails.
+xp_clk_b clk_b clk vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel for edges near 1 ns
+xn_clk_b clk_b clk vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel for edges near 1 ns
 xc_clk clk vss cparasitic c=20f
 
 * PHASE 1 LATCH
 * p2d is taken from the loaded line itself, so p1 cannot rise before p2d has fallen.
-xp_nor1_a nor1_stack clk_b vcore vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum nor
-xp_nor1_b phase1 p2d nor1_stack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum nor
-xn_nor1_a phase1 clk_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum nor
-xn_nor1_b phase1 p2d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum nor
-xp_phase1_b phase1_b phase1 vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
-xn_phase1_b phase1_b phase1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of one driver
-xp_phase1_q phase1_q phase1_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of a driver and the delay
-xn_phase1_q phase1_q phase1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of a driver and the delay
+xp_nor1_a nor1_stack clk_b vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xp_nor1_b phase1 p2d nor1_stack vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_nor1_a phase1 clk_b vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
+xn_nor1_b phase1 p2d vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
+xp_phase1_b phase1_b phase1 vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_phase1_b phase1_b phase1 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
 
 * PHASE 1 DELAY
 * A long-channel inverter into a MIM capacitor, because the rppd resistor that set this delay made
 * the whole-circuit transient stop on clock edges.
-xp_slow1 delay1 phase1_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay1 sets 7.6 to 9.0 ns over the corners
+xp_slow1 delay1 phase1_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay1 sets 11.7 to 12.6 ns over the corners
 xn_slow1 delay1 phase1_b vss vss sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, twice the PMOS length for equal edges
 xc_delay1 delay1 vss cap_cmim w=10u l=10u   $ about 160 fF
-xp_delay1_b delay1_b delay1 vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
-xn_delay1_b delay1_b delay1 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of one driver
-xp_delay1_q delay1_q delay1_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
-xn_delay1_q delay1_q delay1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of one driver
+xp_delay1_b delay1_b delay1 vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_delay1_b delay1_b delay1 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
+xp_delay1_q delay1_q delay1_b vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_delay1_q delay1_q delay1_b vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
 
 * PHASE 1 DRIVERS
-xp_p1 p1 phase1_b vcore vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
-xn_p1 p1 phase1_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
+xp_p1 p1 phase1_b vcore vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 1.5 ns edges into the 70 fF of top-plate gates and wiring at ss_cold
+xn_p1 p1 phase1_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 1.5 ns edges into the 70 fF of top-plate gates and wiring at ss_cold
 xn_p1_rest p1 run_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line low against header leakage
-xp_p1b p1b phase1_q vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
-xp_p1b_rest p1b run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line high in sleep only
-xn_p1b p1b phase1_q p1b_stack vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ stacked, so twice the width
-xn_p1b_run p1b_stack run vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ cut device of the complement in sleep
 xc_p1 p1 vss cparasitic c=50f
-xc_p1b p1b vss cparasitic c=50f
-xp_p1d p1d delay1_b vcore vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
-xn_p1d p1d delay1_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
+xp_p1d p1d delay1_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 1.5 ns edges into the 0.22 pF of transmission gates at ss_cold
+xn_p1d p1d delay1_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 1.5 ns edges into the 0.22 pF of transmission gates at ss_cold
 xn_p1d_rest p1d run_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line low against header leakage
-xp_p1db p1db delay1_q vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
+xp_p1db p1db delay1_q vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 ns edges into the 0.15 pF of transmission gates at ss_cold
 xp_p1db_rest p1db run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line high in sleep only
-xn_p1db p1db delay1_q p1db_stack vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ stacked, so twice the width
-xn_p1db_run p1db_stack run vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ cut device of the complement in sleep
+xn_p1db p1db delay1_q p1db_stack vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ stacked, so twice the width
+xn_p1db_run p1db_stack run vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ cut device of the complement in sleep
 xc_p1d p1d vss cparasitic c=50f
 xc_p1db p1db vss cparasitic c=50f
 
 * PHASE 2 LATCH
 * p1d is taken from the loaded line itself, so p2 cannot rise before p1d has fallen.
-xp_nor2_a nor2_stack clk vcore vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum nor
-xp_nor2_b phase2 p1d nor2_stack vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ minimum nor
-xn_nor2_a phase2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum nor
-xn_nor2_b phase2 p1d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum nor
-xp_phase2_b phase2_b phase2 vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
-xn_phase2_b phase2_b phase2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of one driver
-xp_phase2_q phase2_q phase2_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of a driver and the delay
-xn_phase2_q phase2_q phase2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of a driver and the delay
+xp_nor2_a nor2_stack clk vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xp_nor2_b phase2 p1d nor2_stack vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_nor2_a phase2 clk vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
+xn_nor2_b phase2 p1d vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
+xp_phase2_b phase2_b phase2 vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_phase2_b phase2_b phase2 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
 
 * PHASE 2 DELAY
-xp_slow2 delay2 phase2_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay2 sets 7.6 to 9.0 ns over the corners
+xp_slow2 delay2 phase2_b vcore vdd sg13_lv_pmos w=0.5u l=2.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, with xc_delay2 sets 11.7 to 12.6 ns over the corners
 xn_slow2 delay2 phase2_b vss vss sg13_lv_nmos w=0.5u l=5u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, twice the PMOS length for equal edges
 xc_delay2 delay2 vss cap_cmim w=10u l=10u   $ about 160 fF
-xp_delay2_b delay2_b delay2 vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
-xn_delay2_b delay2_b delay2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of one driver
-xp_delay2_q delay2_q delay2_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ fanout of one driver
-xn_delay2_q delay2_q delay2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ fanout of one driver
+xp_delay2_b delay2_b delay2 vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_delay2_b delay2_b delay2 vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
+xp_delay2_q delay2_q delay2_b vcore vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ long channel, so no Newton step jumps a whole edge
+xn_delay2_q delay2_q delay2_b vss vss sg13_lv_nmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ long channel, so no Newton step jumps a whole edge
 
 * PHASE 2 DRIVERS
-xp_p2 p2 phase2_b vcore vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
-xn_p2 p2 phase2_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
+xp_p2 p2 phase2_b vcore vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 1.5 ns edges into the 70 fF of top-plate gates and wiring at ss_cold
+xn_p2 p2 phase2_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ 1.5 ns edges into the 70 fF of top-plate gates and wiring at ss_cold
 xn_p2_rest p2 run_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line low against header leakage
-xp_p2b p2b phase2_q vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
-xp_p2b_rest p2b run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line high in sleep only
-xn_p2b p2b phase2_q p2b_stack vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ stacked, so twice the width
-xn_p2b_run p2b_stack run vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ cut device of the complement in sleep
 xc_p2 p2 vss cparasitic c=50f
-xc_p2b p2b vss cparasitic c=50f
-xp_p2d p2d delay2_b vcore vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
-xn_p2d p2d delay2_b vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
+xp_p2d p2d delay2_b vcore vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ 1.5 ns edges into the 0.22 pF of transmission gates at ss_cold
+xn_p2d p2d delay2_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ 1.5 ns edges into the 0.22 pF of transmission gates at ss_cold
 xn_p2d_rest p2d run_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line low against header leakage
-xp_p2db p2db delay2_q vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ 1.5 ns edges into 0.5 pF at ss_cold
+xp_p2db p2db delay2_q vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ 1.5 ns edges into the 0.15 pF of transmission gates at ss_cold
 xp_p2db_rest p2db run vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ holds the line high in sleep only
-xn_p2db p2db delay2_q p2db_stack vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ stacked, so twice the width
-xn_p2db_run p2db_stack run vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u   $ cut device of the complement in sleep
+xn_p2db p2db delay2_q p2db_stack vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ stacked, so twice the width
+xn_p2db_run p2db_stack run vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u   $ cut device of the complement in sleep
 xc_p2d p2d vss cparasitic c=50f
 xc_p2db p2db vss cparasitic c=50f
 

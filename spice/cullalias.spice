@@ -6,7 +6,7 @@
 * CONTROL
 xseq clk en bias_en int_rst run ready vdd vss sequencer
 xbias bias_en int_rst ibias1 ibias2 ibias3 vocm vicm vdd vss bias
-xclk clk run p1 p1b p1d p1db p2 p2b p2d p2db vdd vss clkgen
+xclk clk run p1 p1d p1db p2 p2d p2db vdd vss clkgen
 xrstb_p rstb int_rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ three reset tgate gates, edges need not be fast
 xrstb_n rstb int_rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum inverter
 

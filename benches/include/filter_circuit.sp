@@ -5,10 +5,15 @@
 .options klu
 .param vin_cm={vdd/2}
 
+* TOLERANCES
+* ngspice's own tolerances with gear, in place of the tighter set of the block benches, because
+* they take a tone deck to about half the Newton iterations and timepoints.
+.options reltol=1e-3 vntol=1e-6 abstol=1e-12
+
 * SUPPLY AND CLOCK
-* The supply rises in 0.5 us with en low, so every deck starts from power-up and en may rise
-* two clock periods later.
-vdd vdd 0 pwl(0 0 0.5u {vdd})
+* The supply is settled from the start with en low, which the port table allows. A ramp left
+* the flops' stack nodes floating, where the kit's PSP103 takes Newton steps that diverge.
+vdd vdd 0 {vdd}
 * The chip's clock line: 5 ns edges behind 200 ohm, with the wire's 0.5 pF.
 vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
 rclk clk_src clk 200
