@@ -3,7 +3,7 @@
 * fin is the passband edge, where all three integrators swing close to the output's peak, and its
 * 50 us period keeps the run short. overload_end falls on a zero crossing of the tone, about one
 * tone period after the integrators are released.
-.include spice/sequencer_cosim.spice
+.include spice/sequencer_logic.spice
 .include benches/include/filter_circuit.sp
 ven en_src 0 pwl(0 0 6u 0 6.005u {vdd})
 ren en_src en 200
@@ -20,8 +20,8 @@ gextra_n 0 inn extra_n 0 1m
 .save v(outp) v(outn) v(inp_src) v(inn_src) v(extra_p) v(extra_n)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(xdut.vocm) v(xdut.int_rst)
 .control
-* The sequencer's d_cosim would cut trtol to 1 and double the time of the run; the analog
-* blocks get the usual 7.
+* XSPICE gates make ngspice cut trtol to 1, which would double the time of the run. The analog
+* blocks keep the usual 7.
 set xtrtol=7
 tran 1u 205u 0 0.1u
 let input = v(inp_src) - v(inn_src) + v(extra_p) - v(extra_n)
