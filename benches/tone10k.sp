@@ -3,6 +3,10 @@
 * ain is the differential peak, 0.3 V for the 0.6 Vpp full scale.
 .include spice/sequencer_logic.spice
 .include benches/include/filter_circuit.sp
+* A tighter relative tolerance than the other decks: at 1e-3 the two captured periods differ by
+* -97.7 dB at tt but by -90.0 dB in a mismatch sample, at the -90 dB that the post script allows,
+* from timestep noise alone; at 3e-4 they differ by -106.8 dB at tt, as under the old set.
+.options reltol=3e-4
 ven en_src 0 pwl(0 0 6u 0 6.005u {vdd})
 ren en_src en 200
 
