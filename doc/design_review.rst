@@ -5,6 +5,11 @@ The plan was checked in independent readings that started from the requirements 
 alone, and later cases were added from a second reading. Each finding keeps its ID. A finding is
 *covered* when the test or run named beside it exists and runs in ``signoff run``, and *open*
 when that test or run is still missing. Open items also stand in ``signoff/pending``.
+The R3 rows come from the review of the first circuit. The R4 rows come from a reading of the
+first class-AB cell and the overload deck, with runs on copies of their run folders; the cell has
+changed since (headroom fix), and the rows give the figures of the cell in the repository.
+The figures in the last column come from the whole run named in the README's results, unless a
+row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +34,8 @@ when that test or run is still missing. Open items also stand in ``signoff/pendi
      - serious
      - Branch noise weighted by its own noise gain, OTAs get 70 uV, input devices of at least
        70 um2, estimate must hold 92 uV at ff_hot.
-     - ``noise`` command bench (rows ``noise``, ``dynamic_range``). Open. The bench runs; the estimate is 205 uV at ff_hot, so noise and dynamic_range stand in the pending list.
+     - ``noise`` command bench (rows ``noise``, ``dynamic_range``). Covered. After the OTA
+       redesign of R3.1 the estimate is 76.1 uV at tt, 67.5 uV at ss_cold and 86.5 uV at ff_hot, with dynamic range 67.8 dB at worst.
    * - DR3
      - ff_hot, 1.32 V: a flipped-voltage-follower tail leaves saturation with vicm at 0.3 V.
      - serious
@@ -44,7 +50,7 @@ when that test or run is still missing. Open items also stand in ``signoff/pendi
      - bias_en follows en without a register, a low-resistance divider leg holds vicm and vocm
        during reset, and vicm has its own step in the wake-up table.
      - ``wakeup`` deck, vicm error at the release, en at several clk phases (row
-       ``vicm_at_release``). Covered by the deck, at ss_cold with en at four clk phases. The whole-circuit decks stop on clock edges in ngspice, and the row stands in the pending list while they do.
+       ``vicm_at_release``). Covered, at ss_cold with en at four clk phases: 0.24 to 0.25 mV.
    * - DR5
      - INT1 with beta of 0.5 at 3 MHz needs 0.98 us to settle to 0.01 %.
      - minor
@@ -62,7 +68,9 @@ when that test or run is still missing. Open items also stand in ``signoff/pendi
        lose their common mode at twice full scale.
      - minor
      - CMFB pair degenerated to sense at least 0.3 V a side.
-     - Overload bench, twice full scale then full scale, with a recovery row. Open. The overload bench is not built.
+     - ``overload`` deck, twice full scale at 20 kHz to 75 us and full scale after it (row
+       ``overload_recovery``, 120 us, from the charge equations). Covered at tt and ff_hot under
+       signoff and at ss_cold by its stand-in ``overload_recovery_limited``: recovery in 30.0 us at tt, 48.0 us at ff_hot and 46.0 us at ss_cold (limited build), against 120 us.
    * - DR8
      - Power-up with en high leaves the counter anywhere, and ready can rise before int_rst.
      - minor
@@ -75,8 +83,10 @@ when that test or run is still missing. Open items also stand in ``signoff/pendi
        the CI time.
      - minor
      - 200 us of settling, two captured periods that must agree within -90 dB, and the
-       sequencer through d_cosim in the tone decks.
-     - The tone decks' own settling check. Covered. The tone decks run 200 us before two captured periods, which must agree within -90 dB of full scale, and the sequencer runs through d_cosim.
+       sequencer through d_cosim in the tone decks, since replaced by an XSPICE logic view (R3.4).
+     - The tone decks' own settling check. Covered. The tone decks run 200 us before two
+       captured periods, which must agree within -90 dB of full scale, and the sequencer runs
+       as an XSPICE logic view built from rtl/sequencer.sv (R3.4).
    * - R2.1
      - Sleep at ff_hot with the inputs at 0.66 V: complements from a header-switched supply
        fall to 0 V, every transmission-gate PMOS conducts, and current flows from inp/inn
@@ -99,3 +109,88 @@ when that test or run is still missing. Open items also stand in ``signoff/pendi
      - The wake-up deck runs a full-scale burst and a short sleep first, and wake_time fails
        unless every integrator's differential output is near zero before the release.
      - ``wakeup`` deck. Covered. The deck measures the second wake-up and reports a failed wake-up when an integrator keeps more than 5 mV.
+   * - R3.1
+     - ff_hot: the noise estimate is 205 uV against 106 uV (dynamic range 60.3 dB against 66):
+       output branches copying three times the pair's current, a 12 to 14 MHz loop, NMOS
+       mirrors of 4 to 12 um2.
+     - serious
+     - Plan shares of kT/C 62, INT1 45, INT2 and INT3 35, hold 35 uV. OTA redrawn as a
+       current-mirror cell with output copies at a ratio of 1, NMOS mirrors and sinks of at least
+       40 um2 at low gm/Id, class AB from rectifier-driven boosts that are off at rest (doc/ota.md).
+     - ``noise`` command bench, each term printed at every corner (rows ``noise``,
+       ``dynamic_range``). Covered: 76.1 uV at tt, 67.5 uV at ss_cold and 86.5 uV at ff_hot, with dynamic range 67.8 dB at worst.
+   * - R3.2
+     - Seven kit flops with tiehi and two buf_1, clocked as in the decks, stop at 128 ns at tt;
+       whole-circuit decks stop on clock edges at every corner. The kit's PSP103 has no Newton
+       limiting.
+     - serious
+     - Settled supply in every whole-circuit deck, clkgen edges no faster than needed, the
+       tighter tolerance set in the short startup deck; the limited build of the kit's own
+       PSP103 (``make psp103``), equal to the kit's in ids, gm, gds, gmb and four capacitances,
+       for the stand-ins of R3.7.
+     - tests/cases/clock_edge_stop.sp with its pytest, tests/test_psp103_limited.py, and the
+       whole run: every whole-circuit deck runs to its end at tt and ff_hot and in every mismatch sample, and the startup, wakeup and sleep decks also at ss_cold; tone10k, tone20k and overload stop at ss_cold (R3.7). Open for those three.
+   * - R3.3
+     - One whole run took 437 CPU-minutes; CI on 2 cores in 120 minutes allows about 220.
+     - serious
+     - ngspice's own tolerances with gear in the whole-circuit decks (reltol 3e-4 in tone20k),
+       settled supply, the XSPICE logic view of the sequencer, a leaner clkgen (49 devices) and
+       OTA (56).
+     - The CPU time of the whole ``.ci/run`` on a clean clone, with each bench's time in the
+       table of CPU time in doc/: @CPU@.
+   * - R3.4
+     - ss_cold: the Icarus co-simulation stops tone10k and tone20k with a time reversal at 17
+       and 21 us.
+     - serious
+     - The co-simulation is gone. The tone, overload and wakeup decks use an XSPICE logic view
+       of the sequencer, built from rtl/sequencer.sv by ``make sequencer`` and compared with the
+       committed copy by signoff's rebuilt check; the sleep and startup decks keep the gate
+       netlist.
+     - tests/test_netlist_to_xspice.py and the tone decks at ss_cold. No time reversal is left;
+       the tone decks still stop at ss_cold under the kit's model, for R3.2's cause (R3.7).
+   * - R3.5
+     - ss_cold, beta 0.5: a 4 to 5 MHz loop cannot settle a 0.3 V step to 0.01 % in 0.8 us.
+     - serious
+     - At least 5 MHz with the integrating-phase load at ss_cold, 55 deg as the floor.
+     - ``ota_ac`` and ``stability`` at every corner (rows ``ota_settling``, ``pm_dm``,
+       ``pm_cm``). Covered: 626 ns at ss_cold with 6.4 MHz of unity gain, pm_dm 73.4 deg and pm_cm 60.9 deg at worst.
+   * - R3.6
+     - The first run budget left out the fault reruns.
+     - serious
+     - The fault rerun (no_startup, the startup deck at every corner) counts in the whole run's
+       time.
+     - The whole run's CPU time (R3.3). Covered.
+   * - R3.7
+     - A 'tool:' row stops its row from gating CI, so a later miss of that row would pass.
+     - serious
+     - Beside each 'tool:' row a row of our own at the same limit, on a command bench that runs
+       the same deck through ngspice with the limited PSP103 (benches/limited_run.py).
+     - Rows ``gain_10k_limited``, ``thd_limited``, ``gain_20k_limited`` and
+       ``overload_recovery_limited`` at ss_cold. Covered: 0.0026 dB, -82.5 dB, 0.060 dB and 46.0 us.
+   * - R3.8
+     - The kT/C share was below the measured value (62 uV at ff_hot).
+     - minor
+     - The table carries 62 uV.
+     - The kT/C term of the ``noise`` bench. Covered: 53.8 uV at tt and 62.0 uV at ff_hot.
+   * - R4.1
+     - Overload at twice full scale: the boost chains of INT2 in its hold phase, with less load
+       than the ota_ac bench's, could switch on and off in a limit cycle (reading of the first
+       class-AB cell).
+     - serious
+     - Output stacks and boost chains of the headroom fix; each node of a boost chain bleeds.
+     - ``overload`` deck at tt and ff_hot and its stand-in at ss_cold (rows
+       ``overload_recovery`` and ``overload_recovery_limited``): recovery in 30.0 us at tt, 48.0 us at ff_hot and 46.0 us at ss_cold (limited build), against 120 us. No block bench of INT2
+       in its hold phase alone was run.
+   * - R4.2
+     - Overload at ff_hot: sink boosts stronger than source boosts pull the output common mode
+       down, by 374 mV in the first class-AB cell.
+     - serious
+     - Balanced boosts, the CMFB supplying each sink's remaining current (note on the boost's
+       common mode).
+     - The ``overload`` deck's cm_shift_mv, printed with no row of its own: 10.5 mV at tt, 9.0 mV at ff_hot and 9.8 mV at ss_cold (limited build).
+   * - R4.3
+     - ss_cold: the tone and overload decks stop under the kit's model, so their rows are not
+       judged there by signoff.
+     - minor
+     - 'tool:' rows with stand-ins (R3.7).
+     - As R3.7.

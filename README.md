@@ -6,12 +6,16 @@ differential switched-capacitor LDI ladder with a 20 kHz passband, 0 dB passband
 500 kHz sampling, and it drives the chip's ADC. The macro sleeps between audio bursts and wakes
 within 20 us of its enable.
 
-The OTA is a single-stage, fully differential class-AB amplifier. Adaptive biasing adds the
-rectified difference of the input-pair currents to a fixed tail, so large steps get far more
-output current than the quiescent bias. Continuous-time common-mode feedback comes from
-degenerated sense pairs whose error current is integrated on a compensation capacitor, so the
-output common mode sits within 3 mV of vocm. The switches are real sg13_lv devices (transmission gates
-where the signal passes, single NMOS at the virtual grounds) and every capacitor is a cap_cmim.
+The OTA is a single-stage, fully differential current-mirror amplifier with a PMOS input pair,
+NMOS mirrors copying the pair's current into the outputs at a ratio of 1, and fixed PMOS sources,
+so its noise is mostly the input pair's. Class-AB action comes from adaptive biasing: a slice of
+each input device feeds a rectifier, which only conducts once the pair is steered far from
+balance and then drives push-pull boost devices on the outputs, so a large step gets about ten
+times the quiescent current and the cell draws no extra current or noise at rest. Continuous-time
+common-mode feedback comes from degenerated sense pairs whose error current is integrated on a
+compensation capacitor, so the output common mode sits within 1 mV of vocm over the swing. The
+switches are real sg13_lv devices (transmission gates where the signal passes, single NMOS at
+the virtual grounds) and every capacitor is a cap_cmim. doc/ota.md gives the OTA's own figures.
 
 ```
             clk   en                                   ready
@@ -32,39 +36,50 @@ where the signal passes, single NMOS at the virtual grounds) and every capacitor
 ## Results
 
 The figures below are of the schematic (kit devices with junction areas and estimated wire
-loads), worst of tt, ss_cold and ff_hot unless a corner is named. Those marked "signoff run" come
-from the whole run of 2026-12-23 on commit 5e425b1, the others from `signoff sim` runs of one
-bench and corner on the same day. None of them is extracted or from a model, and noise is an
-estimate. That whole run ended SIGNOFF FAIL, because the start-up deck stopped at ss_cold and so
-its fault could not be judged. Both now stand in `signoff/pending` with the other unmet,
-unmeasured and unbuilt items, and the whole run has not been repeated since.
+loads), worst of tt, ss_cold and ff_hot and of every mismatch sample unless a corner is named.
+All come from one whole run, @RUN@. None of them is
+extracted or from a model, and noise is an estimate from kT/C and the OTAs' .noise. That run
+ended SIGNOFF OPEN: every item still open stands in `signoff/pending`.
 
-| Row | Limit | Result | Run |
+Under the kit's PSP103 the tone10k, tone20k and overload decks stop at ss_cold on a clock edge
+(note on clock-edge stalls in doc/notes), so gain_10k, gain_20k, thd and overload_recovery are
+judged there by rows of our own that run the same decks with the limited build of the kit's own
+PSP103 ("limited" below), and their own rows stand in `signoff/pending` with a reason that starts
+with 'tool:'.
+
+| Row | Limit | Result | Bench |
 |---|---|---|---|
-| stopband | at least 35 dB at tt | 44.5 dB | stopband, tt, signoff run |
-| gain_20k | within 0.5 dB | 0.056 dB at tt; ss_cold and ff_hot stop | tone20k, signoff run |
-| gain_10k | within 0.5 dB | 0.002 dB at tt and ff_hot; ss_cold stops | tone10k, signoff run |
-| thd | at most -60 dB | -90.3 dB at ff_hot; ss_cold stops | tone10k, signoff run |
-| thd_mismatch | at most -60 dB, 5 samples | -91.7 dB | tone10k, tt, signoff run |
-| active_current | at most 250 uA at tt | 150 uA | tone10k, tt, signoff run |
-| noise | at most 106 uV | 205 uV at ff_hot (estimate) | noise |
-| dynamic_range | at least 66 dB | 60.3 dB at ff_hot (estimate) | noise |
+| gain_10k | within 0.5 dB | 0.016 dB at ff_hot; 0.0026 dB at ss_cold, limited | tone10k, tone10k_limited |
+| gain_20k | within 0.5 dB | 0.057 dB at tt; 0.060 dB at ss_cold, limited | tone20k, tone20k_limited |
+| stopband | at least 35 dB at tt | 44.5 dB | stopband |
+| thd | at most -60 dB | -100.2 dB at ff_hot; -82.5 dB at ss_cold, limited | tone10k, tone10k_limited |
+| thd_mismatch | at most -60 dB, 5 samples | -104.8 dB | tone10k, tt |
+| thd_stretch | at most -70 dB at tt | -105.3 dB | tone10k |
+| noise | at most 106 uV | 86.5 uV at ff_hot (kT/C 62.0, INT1 38.0 white and 22.2 flicker) | noise |
+| dynamic_range | at least 66 dB | 67.8 dB at ff_hot | noise |
 | wake_time | at most 20 us | 15.0 us | wakeup |
-| wake_cm | at most 10 mV | 2.4 mV at ff_hot | wakeup |
-| wake_cm_mismatch | at most 10 mV, 10 samples | 5.0 mV in the five samples that ran through | wakeup, tt, mismatch |
-| startup | at most 10 us | 2.3 ns at tt; ss_cold stops in the supply ramp | startup |
-| sleep_current | at most 1 uA at ff_hot | 0.38 uA | sleep, ff_hot |
-| pm_dm | at least 55 deg | 64.8 deg at ff_hot | stability |
-| pm_cm | at least 55 deg | 62.4 deg at ff_hot | stability |
-| ota_saturation (own) | at least 0 mV | 21.7 mV at ff_hot | ota_op |
+| wake_cm | at most 10 mV | 1.44 mV at ff_hot | wakeup |
+| wake_cm_mismatch | at most 10 mV, 10 samples | 9.40 mV in sample 10 (INT2's output 7.2 mV below vocm, vocm 2.2 mV low); 1.9 to 5.3 mV in the others | wakeup, tt |
+| startup | at most 10 us | 2.7 ns at ss_cold | startup |
+| sleep_current | at most 1 uA at ff_hot | 0.44 uA | sleep |
+| active_current | at most 250 uA at tt | 153 uA | tone10k |
+| pm_dm | at least 55 deg | 73.4 deg at ff_hot | stability |
+| pm_cm | at least 55 deg | 60.9 deg at ff_hot | stability |
+| overload_recovery (own) | at most 120 us | 48.0 us at ff_hot; 46.0 us at ss_cold, limited | overload, overload_limited |
+| ota_saturation (own) | at least 0 mV | 23.9 mV at ff_hot; 16.7 mV at ff_hot and 1.14 V | ota_op |
+| ota_dc_gain (own) | at least 54 dB | 60.3 dB at ff_hot | ota_op |
+| ota_cm_offset (own) | at most 5 mV | 0.88 mV at ss_cold | ota_op |
+| ota_settling (own) | at most 800 ns | 626 ns at ss_cold | ota_ac |
+| ota_adc_kick (own) | at most 30 uV | 6.9 uV at ff_hot | ota_ac |
+| vicm_at_release (own) | at most 1 mV at ss_cold | 0.25 mV, en at four clk phases | wakeup |
 | tgate_ron (own) | at most 5000 ohm | 3318 ohm at ss_cold | tgate |
 | sleep_complements (own) | at most 50 mV | 0 mV | clkgen |
-| vicm_at_release (own) | at most 1 mV at ss_cold | 0.28 mV in three of four clk phases | wakeup, ss_cold |
 
-The whole-circuit decks often stop in ngspice with "timestep too small" on a clock edge, and
-the tone decks at ss_cold also stop on a time reversal in the Icarus co-simulation. The note on
-clock-edge stalls in doc/notes lists what was tried. The model, the sequencer's own benches and
-flow, the OTA layout and the overload bench are not built yet.
+The planted fault no_startup (the bias reference without its start-up devices) is caught: with
+it the reference stays off at ss_cold. The model, the sequencer's own benches and flow and the
+OTA layout are not built yet, and the OTA's sourcing peak current is 9.1 times its quiescent
+current at tt against a target of 10 (`signoff/pending`). doc/bench-times.md gives each bench's
+time in the same run, and doc/ota.md, doc/crossings.md and the notes in doc/notes the rest.
 
 ## Ports
 
@@ -79,25 +94,29 @@ flow, the OTA layout and the overload bench are not built yet.
 
 ## Using it
 
-The project needs the machine's ngspice 45, Yosys with read_slang, Icarus Verilog 13, the IHP
-SG13G2 kit 0.3.0 under `PDK_ROOT` (default `/opt/pdk`), Python 3 with pip, and `signoff`, the
-sign-off command of this workplace. `signoff run` ends with one verdict line, and only
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+The project needs the machine's ngspice 45, OpenVAF (openvaf-r, for the limited PSP103 build),
+Yosys with read_slang, Icarus Verilog 13, the IHP SG13G2 kit 0.3.0 under `PDK_ROOT` (default
+`/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command of this workplace. `signoff
+run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
     make sim-tt    # simulate the whole filter at tt with a 10 kHz full-scale tone; prints gain and THD
     make test      # unit tests, then signoff run signoff/cullalias.toml
 
+`make crossings` runs each block's shortest bench at the crossing corners, outside CI.
+
 ## Files
 
 | Path | Content |
 |---|---|
-| spice/ | one block a file: ota, bias, clkgen, tgate, nswitch, integrator, cullalias; ladder_caps (generated by scripts/design_ladder.py); the sequencer's gate netlist (generated by `make sequencer`) and its co-simulation view |
+| spice/ | one block a file: ota, bias, clkgen, tgate, nswitch, integrator, cullalias; ladder_caps (generated by scripts/design_ladder.py); the sequencer's gate netlist and its XSPICE logic view (both generated from rtl/sequencer.sv by `make sequencer`) |
 | rtl/sequencer.sv | wake-up sequencer |
-| scripts/ | ladder design script, gate netlist writer |
-| benches/ | ngspice decks, the tone measurement and the noise estimate |
+| scripts/ | ladder design script, gate netlist and logic view writers |
+| sim/ | the patch that adds Newton limiting to a copy of the kit's PSP103 (`make psp103`) |
+| crossings/ | the crossing-corner runs outside CI (`make crossings`, results in doc/crossings.md) |
+| benches/ | ngspice decks, the tone and overload measurements, the noise estimate and the runner of the stand-in benches with the limited PSP103 |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | unit tests of the measurement code; tests/faults holds the planted faults |
-| doc/ | design review table and notes on design failures |
+| tests/ | unit tests of the measurement code and the build steps; tests/cases holds the reduced case of the clock-edge stop, tests/faults the planted faults |
+| doc/ | design review table, the OTA's figures, the crossing results, the CPU time of each bench and notes on design failures |

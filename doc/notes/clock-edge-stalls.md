@@ -1,44 +1,50 @@
 # Whole-circuit decks stop on clock edges
 
-The whole-circuit decks stop with "Timestep too small" (step 1e-19 s, "trouble with node clk",
-"inp" or "cause unrecorded") on clock edges. In the tone decks the stop is exactly at the start
-of a rising clk edge, between 63 and 123 us, and in the gate-level decks 1.5 to 9 ns into an edge.
-A run is deterministic, so the same deck, corner and seed stops at the same time again, but any
-change of options, stop time or circuit moves the stop to another edge. The sleeping operating
-point also failed at ss_cold and ff_hot, with every node NaN.
+The whole-circuit decks stopped with "Timestep too small" (step about 1e-19 s, "trouble with node
+clk", "en" or "cause unrecorded") on clock edges: the tone decks at the start of a rising clk edge,
+the gate-level decks 1.5 to 9 ns into an edge, and the first decks also in the supply ramp. A run
+is deterministic, so the same deck, corner and seed stops at the same time again, but any change
+of options, step limit or circuit moves the stop to another edge.
 
-What was tried, each on a copy of a run folder that had stopped:
-- Tolerances and solver: cshunt=1e-16 and 1e-15, a 0.1 us step limit, KLU, gmin=1e-10 and
-  1e-15, trap, maxord=1, itl4=40 and 100, chgtol=1e-16 and 1e-13, vntol=1e-5 and 1e-4 with
-  abstol=1e-10 and 1e-9, reltol=3e-4 and 1e-5. Some got one run past its stop, and every one
-  stopped again on a later edge or in another run.
-- Smooth clock: a clk source with no breakpoints (tanh of a sine) still stopped.
-- Circuit: ideal resistors in place of every rppd still stopped, and so did the OTA with a MIM
-  compensation capacitor in place of the PMOS one.
-- Blocks alone, 1 ms of clock with the same source: clkgen with its rppd delay resistors stopped
-  at 113 and 145 us, and ran through with the delay built from long-channel inverters. The
-  sequencer's gate netlist alone stopped at 0.2 us of the supply ramp, and at 63 to 465 us with
-  the supply on, under every option set above. Each group of its cells (the flops, the
-  clock-gating cell, the gates) ran 1 ms on its own. The co-simulation view ran 1 ms.
+## Cause
 
-What stays in the design and the decks:
-- clkgen's delays are long-channel inverters into the MIM capacitors (7.6 to 9.0 ns over the
-  corners, clkgen bench).
-- The supply ramps up in 0.5 us with en low, which fixed the sleeping operating point; en rises
-  two clock periods later, as the port table asks.
-- rshunt=1e12, cshunt=1e-15, vntol=1e-5 and abstol=1e-10 for every deck, and a 0.1 us step
-  limit in the whole-circuit decks. These made the stops rarer in the runs above, not absent.
-- KLU in the whole-circuit decks, for speed only (about a fifth off a tone deck).
-- The tone decks set xtrtol=7, because the sequencer's d_cosim made ngspice cut trtol to 1,
-  which roughly doubled the time of a tone deck.
+The kit's PSP103 reads its terminal voltages with no Newton limiting. One large Newton step on a
+weakly held node (a flop's stack node, a boost chain's gate) drives a device far out of range,
+the solve diverges, and ngspice cuts the step and retries from the diverged iterate, so no step
+size recovers. The note on the reduced case gives the seven-flop case that shows it and the
+limited build of the kit's own Verilog-A that runs it through. No option set cures it: the first
+circuit's runs tried cshunt, a step limit, KLU, gmin, trap, maxord, itl4, chgtol, vntol, abstol
+and reltol, a smooth clock, ideal resistors and MIM compensation, and each stopped again on a
+later edge or in another run.
 
-The cause is not found. It needs only the kit's sg13_lv devices through OSDI (PSP 103) and a
-clocked netlist of some size, so the next step is a reduced case of kit cells for the kit's own
-issue list. The rows whose deck stops stand in signoff/pending with the time of the stop.
+## What the decks do now
 
-Runs: signoff sim of each whole-circuit deck, and ngspice on copies of its run folder; the block
-decks above at ss_cold and ff_hot.
+- The supply is settled from the start with en low, as the port table allows, in every
+  whole-circuit deck. The ramp left the flops' stack nodes floating, where most stops were.
+- The sequencer is the XSPICE logic view (spice/sequencer_logic.spice, built by `make sequencer`
+  from rtl/sequencer.sv) in the tone, overload and wakeup decks. Its digital events step back
+  with ngspice, where the Icarus co-simulation reported a time reversal at ss_cold. The sleep and
+  startup decks keep the gate netlist.
+- clkgen's drivers are sized for their loads, with long-channel inverters ahead of them, so its
+  edges are no faster than the switches need (note on the clkgen driver load).
+- ngspice's own tolerances with gear (reltol 1e-3, vntol 1e-6, abstol 1e-12) in the stopband,
+  overload, wakeup and sleep decks; the two tone decks tighten reltol to 3e-4 for their period
+  check (note on run time and tolerances).
+- The startup deck runs the block benches' tighter set (reltol 1e-4, vntol 1e-5, abstol 1e-10)
+  with a 0.1 us step limit. On 2026-12-23, on copies of its run folders at tt, ss_cold and
+  ff_hot, with and without the no_startup fault, five settings were run: that set ran all six
+  cases; the looser set with a 0.1 us, 50 ns or 20 ns limit stopped in one or two of them, and
+  reltol 3e-4 stopped in five. The deck is 24 s a run, so the tighter set costs little.
 
-The whole run of 2026-12-23 also lost the start-up deck at ss_cold, which stopped at 0.15 us in
-the supply ramp under vntol=1e-5 and abstol=1e-10. Earlier runs of the same deck with the default
-tolerances ran through at every corner.
+## What still stops
+
+Under the kit's model the tone10k, tone20k and overload decks stop at ss_cold, at 117, 79 and
+69 us, each at the start of a rising clk edge with "cause unrecorded". Their rows (gain_10k,
+gain_20k, thd and overload_recovery) stand in signoff/pending as 'tool:' rows, and rows of our
+own at the same limits at ss_cold stand in for them: command benches that run the same decks,
+models and cells through benches/limited_run.py with the limited PSP103 build (make psp103).
+The tone20k deck at ss_cold was also run with the old tolerances (stop at 63 us), with gmin
+raised (83 us), without the node shunts (79 us) and with trap (185 us).
+
+Runs: `signoff sim signoff/cullalias.toml BENCH` of each whole-circuit deck on 2026-12-23, the
+startup settings on copies of its run folders, and the whole run named in the README.

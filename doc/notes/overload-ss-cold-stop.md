@@ -25,3 +25,9 @@ The tone at the passband edge swings I2 and V3 to 96 % and 92 % of twice full sc
 
 Runs: overload at tt, ff_hot and ss_cold (`signoff sim`, 2026-12-23, commit 50eef77, CPU time
 from /usr/bin/time), the ss_cold figures read from the run folder's overload.dat.
+
+Since then the XSPICE logic view has replaced the co-simulation, and no time reversal is left.
+The ss_cold run still stops, at 69 us on a rising clk edge with "cause unrecorded", for the cause
+in the note on clock-edge stalls, so overload_recovery stands in signoff/pending as a 'tool:' row
+and overload_recovery_limited judges ss_cold with the limited PSP103 build: 45.98 us, THD
+-80.1 dB, cm_shift 9.8 mV (whole run named in the README).
