@@ -37,7 +37,7 @@ the virtual grounds) and every capacitor is a cap_cmim. doc/ota.md gives the OTA
 
 The figures below are of the schematic (kit devices with junction areas and estimated wire
 loads), worst of tt, ss_cold and ff_hot and of every mismatch sample unless a corner is named.
-All come from one whole run, @RUN@. None of them is
+All come from one whole run, the `.ci/run` of 2026-12-23 on a clean clone of commit 30d0fac with an empty HOME (exit 0, 140 CPU-minutes and 24.9 minutes of wall time on 8 cores by /usr/bin/time). None of them is
 extracted or from a model, and noise is an estimate from kT/C and the OTAs' .noise. That run
 ended SIGNOFF OPEN: every item still open stands in `signoff/pending`.
 

@@ -32,3 +32,13 @@ and failed the check, so it also runs at 3e-4.
 Runs: `signoff sim signoff/cullalias.toml tone10k --corner tt` and the same for tone20k, on
 2026-12-23 at commit e40a8fd, with the tolerance line of the deck set to each row's values; CPU
 time as reported by the run.
+
+## The whole run
+
+The whole `.ci/run` of 2026-12-23 on a clean clone of commit 30d0fac took 140 CPU-minutes by
+/usr/bin/time, against 437 for the first circuit's run and 200 allowed. doc/bench-times.md gives
+each bench's time from that run. Against the architecture's shares a run: tone10k takes 170 s at
+ss_cold, where it stops, and 528 to 578 s elsewhere (about 9 minutes against its share of 8); tone20k 399 s at
+tt (6.7 minutes against 6); stopband 191 s (against 5 minutes); wakeup 43 to 72 s (against 2.5
+minutes). The stand-ins with the limited PSP103 add 22 CPU-minutes, and the no_startup fault's
+rerun 2.5.
