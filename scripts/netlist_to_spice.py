@@ -64,14 +64,19 @@ def convert(netlist, cell_pins, top, supplies):
     return lines
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(description, generator):
+    """The command line that both netlist writers share."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("json")
     parser.add_argument("cells", help="the kit's standard-cell SPICE library")
     parser.add_argument("--top", required=True)
     parser.add_argument("--output", required=True)
-    parser.add_argument("--generator", default="scripts/netlist_to_spice.py")
-    args = parser.parse_args()
+    parser.add_argument("--generator", default=generator)
+    return parser
+
+
+def main():
+    args = arguments(__doc__, "scripts/netlist_to_spice.py").parse_args()
 
     with open(args.json) as handle:
         netlist = json.load(handle)

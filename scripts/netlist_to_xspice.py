@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Write a Yosys JSON netlist of generic gates and flops as an XSPICE digital subcircuit."""
 
-import argparse
 import json
 import re
 import sys
 
-from netlist_to_spice import net_names, read_cell_pins
+from netlist_to_spice import arguments, net_names, read_cell_pins
 
 # Gate delays near the kit's minimum cells at a light load (typical Liberty), in s.
 GATE_DELAY = 50e-12
@@ -148,13 +147,8 @@ def convert(netlist, top, buffer, buffer_pins, generator):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("json")
-    parser.add_argument("cells", help="the kit's standard-cell SPICE library")
-    parser.add_argument("--top", required=True)
+    parser = arguments(__doc__, "scripts/netlist_to_xspice.py")
     parser.add_argument("--buffer", default="sg13g2_buf_1", help="kit cell behind each output")
-    parser.add_argument("--output", required=True)
-    parser.add_argument("--generator", default="scripts/netlist_to_xspice.py")
     args = parser.parse_args()
 
     try:
