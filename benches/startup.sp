@@ -4,7 +4,7 @@
 .include benches/include/filter_circuit.sp
 * The block benches' tighter tolerances in place of the tone decks' set: the deck is short, and
 * under the looser set a Newton step of the kit's PSP103 runs away on a clock edge at tt or ss_cold
-* and ngspice stops (runs of 2026-12-23 in doc/notes/clock-edge-stalls.md).
+* and ngspice stops (runs of 2026-12-23 in the note on clock-edge stops, "What the decks do now").
 .options reltol=1e-4 vntol=1e-5 abstol=1e-10
 ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_src en 200

@@ -66,6 +66,7 @@ with 'tool:'.
 | pm_dm | at least 55 deg | 73.4 deg at ff_hot | stability |
 | pm_cm | at least 55 deg | 60.9 deg at ff_hot | stability |
 | overload_recovery (own) | at most 120 us | 48.0 us at ff_hot; 46.0 us at ss_cold, limited | overload, overload_limited |
+| ota_peak_current (own) | at least 10 times the quiescent current | 9.1 at tt, missed (sourcing output; pending) | ota_op |
 | ota_saturation (own) | at least 0 mV | 23.9 mV at ff_hot; 16.7 mV at ff_hot and 1.14 V | ota_op |
 | ota_dc_gain (own) | at least 54 dB | 60.3 dB at ff_hot | ota_op |
 | ota_cm_offset (own) | at most 5 mV | 0.88 mV at ss_cold | ota_op |

@@ -134,14 +134,19 @@ error 0.0020 dB, THD -104.9 dB, 158.5 uA), because the three OTAs carry 18 more 
   output the target of 10 holds at ff_hot only. The note on the OTA's class-AB boost gives the
   three attempts and why more source current was not kept.
 - Mismatch was run on ota_ac at tt alone, with three samples (`--samples 3`, commit 1bb9e5a):
-  settling took 406 to 476 ns. It was not rerun on the cell of commit 8302e7c. The offset of the CMFB rests on its tails (64 um2 in weak
-  inversion) and on its mirror (32 um2); the wakeup deck's mismatch row covers the common mode at
-  ready.
-- Of the whole-circuit decks only tone10k at tt was run, and only with the cell of commit
-  1bb9e5a. None was run with the cell of commit 8302e7c. Wakeup, startup, sleep, tone20k,
-  stopband and overload were not rerun, nor tone10k at ss_cold and ff_hot.
-- A sustained overdrive with free outputs, where the stronger sink boost would pull the common
-  mode down, was not simulated beyond the 0.6 V step.
+  settling took 406 to 476 ns. It was not rerun on the cell of commit 8302e7c. The offset of the
+  CMFB rests on its tails (64 um2 in weak inversion) and on its mirror (32 um2). In the whole
+  run named in the README, the wakeup deck's ten mismatch samples put an OTA's output common
+  mode up to 9.40 mV from vdd/2 at ready against the 10 mV of wake_cm_mismatch; in that sample
+  INT2's output sits 7.2 mV below vocm and vocm 2.2 mV low (the deck's run folder rerun with
+  vocm saved, on a copy of that sample's run folder from a whole run on the same netlists).
+- Every whole-circuit deck ran with this cell in that whole run, at tt, ss_cold and ff_hot and
+  in every mismatch sample; tone10k, tone20k and overload stop at ss_cold under the kit's
+  PSP103 and ran there with the limited build (see the README's results).
+- The overload deck drives the filter at twice full scale for 75 us, which holds the OTAs in
+  sustained overdrive with their ladder loads; the output common mode moved by at most 10.5 mV
+  (cm_shift_mv at tt, same run). A sustained overdrive of the OTA alone with free outputs was
+  not simulated.
 - The block benches were run at the four crossings by `make crossings` at commit 5589998, and
   every row held (see the document on the crossing corners). The whole-circuit decks were not.
 - Every figure is of the schematic; the OTA is not drawn yet.

@@ -34,7 +34,8 @@ later edge or in another run.
   with a 0.1 us step limit. On 2026-12-23, on copies of its run folders at tt, ss_cold and
   ff_hot, with and without the no_startup fault, five settings were run: that set ran all six
   cases; the looser set with a 0.1 us, 50 ns or 20 ns limit stopped in one or two of them, and
-  reltol 3e-4 stopped in five. The deck is 24 s a run, so the tighter set costs little.
+  reltol 3e-4 stopped in five. The deck takes about a minute a run under it (bench-time table in
+  doc/), so the tighter set costs little.
 
 ## What still stops
 
@@ -44,7 +45,8 @@ gain_20k, thd and overload_recovery) stand in signoff/pending as 'tool:' rows, a
 own at the same limits at ss_cold stand in for them: command benches that run the same decks,
 models and cells through benches/limited_run.py with the limited PSP103 build (make psp103).
 The tone20k deck at ss_cold was also run with the old tolerances (stop at 63 us), with gmin
-raised (83 us), without the node shunts (79 us) and with trap (185 us).
+raised (83 us), without the node shunts (79 us) and with trap (185 us), on copies of its run
+folder at commit e40a8fd.
 
 Runs: `signoff sim signoff/cullalias.toml BENCH` of each whole-circuit deck on 2026-12-23, the
 startup settings on copies of its run folders, and the whole run named in the README.
