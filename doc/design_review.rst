@@ -116,7 +116,7 @@ row names another run.
      - serious
      - Plan shares of kT/C 62, INT1 45, INT2 and INT3 35, hold 35 uV. OTA redrawn as a
        current-mirror cell with output copies at a ratio of 1, NMOS mirrors and sinks of at least
-       40 um2 at low gm/Id, class AB from rectifier-driven boosts that are off at rest (doc/ota.md).
+       40 um2 at low gm/Id, class AB from rectifier-driven boosts that are off at rest (the OTA document).
      - ``noise`` command bench, each term printed at every corner (rows ``noise``,
        ``dynamic_range``). Covered: 76.1 uV at tt, 67.5 uV at ss_cold and 86.5 uV at ff_hot, with dynamic range 67.8 dB at worst.
    * - R3.2
@@ -137,7 +137,7 @@ row names another run.
        settled supply, the XSPICE logic view of the sequencer, a leaner clkgen (49 devices) and
        OTA (56).
      - The CPU time of the whole ``.ci/run`` on a clean clone, with each bench's time in the
-       table of CPU time in doc/: 140 CPU-minutes for the whole ``.ci/run`` of 2026-12-23 on a clean clone of commit 30d0fac, 139.5 of them in signoff's simulations.
+       table of CPU time in doc/: 148 CPU-minutes for the whole ``.ci/run`` of 2026-12-23 on a clean clone of commit 5bb9f45, 147.5 of them in signoff's simulations.
    * - R3.4
      - ss_cold: the Icarus co-simulation stops tone10k and tone20k with a time reversal at 17
        and 21 us.

@@ -15,7 +15,7 @@ times the quiescent current and the cell draws no extra current or noise at rest
 common-mode feedback comes from degenerated sense pairs whose error current is integrated on a
 compensation capacitor, so the output common mode sits within 1 mV of vocm over the swing. The
 switches are real sg13_lv devices (transmission gates where the signal passes, single NMOS at
-the virtual grounds) and every capacitor is a cap_cmim. doc/ota.md gives the OTA's own figures.
+the virtual grounds) and every capacitor is a cap_cmim. The OTA document in doc/ gives the OTA's own figures.
 
 ```
             clk   en                                   ready
@@ -37,7 +37,7 @@ the virtual grounds) and every capacitor is a cap_cmim. doc/ota.md gives the OTA
 
 The figures below are of the schematic (kit devices with junction areas and estimated wire
 loads), worst of tt, ss_cold and ff_hot and of every mismatch sample unless a corner is named.
-All come from one whole run, the `.ci/run` of 2026-12-23 on a clean clone of commit 30d0fac with an empty HOME (exit 0, 140 CPU-minutes and 24.9 minutes of wall time on 8 cores by /usr/bin/time). None of them is
+All come from one whole run, the `.ci/run` of 2026-12-23 on a clean clone of commit 5bb9f45 with an empty HOME (exit 0, 148 CPU-minutes and 25.4 minutes of wall time on 8 cores by /usr/bin/time). None of them is
 extracted or from a model, and noise is an estimate from kT/C and the OTAs' .noise. That run
 ended SIGNOFF OPEN: every item still open stands in `signoff/pending`.
 
@@ -79,8 +79,8 @@ with 'tool:'.
 The planted fault no_startup (the bias reference without its start-up devices) is caught: with
 it the reference stays off at ss_cold. The model, the sequencer's own benches and flow and the
 OTA layout are not built yet, and the OTA's sourcing peak current is 9.1 times its quiescent
-current at tt against a target of 10 (`signoff/pending`). doc/bench-times.md gives each bench's
-time in the same run, and doc/ota.md, doc/crossings.md and the notes in doc/notes the rest.
+current at tt against a target of 10 (`signoff/pending`). The table of each bench's time in doc/ comes from the same
+run, and the OTA document, the crossing results and the notes in doc/notes give the rest.
 
 ## Ports
 

@@ -35,10 +35,12 @@ time as reported by the run.
 
 ## The whole run
 
-The whole `.ci/run` of 2026-12-23 on a clean clone of commit 30d0fac took 140 CPU-minutes by
-/usr/bin/time, against 437 for the first circuit's run and 200 allowed. doc/bench-times.md gives
-each bench's time from that run. Against the architecture's shares a run: tone10k takes 170 s at
-ss_cold, where it stops, and 528 to 578 s elsewhere (about 9 minutes against its share of 8); tone20k 399 s at
-tt (6.7 minutes against 6); stopband 191 s (against 5 minutes); wakeup 43 to 72 s (against 2.5
-minutes). The stand-ins with the limited PSP103 add 22 CPU-minutes, and the no_startup fault's
-rerun 2.5.
+The whole `.ci/run` of 2026-12-23 on a clean clone of commit 5bb9f45 took 148 CPU-minutes by
+/usr/bin/time, against 437 for the first circuit's run and 200 allowed. The table of each bench's
+time in doc/ comes from that run. Against the architecture's shares a run: tone10k takes 180 s
+at ss_cold, where it stops, and 593 to 623 s elsewhere (about 10 minutes against its share of
+8); tone20k 420 s at tt and ff_hot (7.0 minutes against 6); stopband 192 s (against 5 minutes);
+wakeup 53 to 82 s (against 2.5 minutes). The stand-ins with the limited PSP103 add 21
+CPU-minutes, and the no_startup fault's rerun 2. An earlier clean-clone run of commit 30d0fac,
+with the same decks, took 140 CPU-minutes, so the time of a run varies by about 5 % with the
+machine's load.
