@@ -6,9 +6,9 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIG := signoff/cullalias.toml
 OSDI := $(KIT)/libs.tech/ngspice/osdi
 
-.PHONY: all setup sequencer caps psp103 views unit test signoff sim-tt crossings clean
+.PHONY: all setup sequencer caps psp103 layout extract views unit test signoff sim-tt crossings clean
 
-all: setup sequencer caps psp103
+all: setup sequencer caps psp103 extract
 
 # PYTHON PACKAGES
 setup: build/setup.done
@@ -67,6 +67,32 @@ build/psp103/.spiceinit: build/psp103/psp103.osdi
 	printf '%s\n' "set num_threads=1" "osdi '$(abspath $<)'" \
 	  "osdi '$(OSDI)/psp103_nqs.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" "osdi '$(OSDI)/mosvar.osdi'" > $@
 
+# OTA LAYOUT
+# Magic leaves EXTBlock out of its rppd resistors, which the kit's decks need. Magic's extraction
+# has one device a finger, and the merged netlist one a device as in the schematic, which is what
+# both configurations simulate.
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/gds/ota.gds
+
+build/gds/ota.gds: layout/ota.tcl scripts/gds_extblock.py
+	rm -f $@
+	mkdir -p build/layout
+	$(MAGIC) layout/ota.tcl > build/layout/ota.log 2>&1 || true
+	test -f $@ || { cat build/layout/ota.log; exit 1; }
+	$(PYTHON) scripts/gds_extblock.py $@
+
+extract: build/extracted/ota_merged.spice
+
+build/extracted/ota_merged.spice: build/gds/ota.gds spice/ota.spice signoff/ota.toml scripts/merge_fingers.py
+	rm -rf build/extracted/magic
+	signoff extract signoff/ota.toml ota -D merged= --to build/extracted/magic
+	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/ota.spice --schematic spice/ota.spice --output $@
+
+# The committed picture of the layout
+doc/ota_layout.png: build/gds/ota.gds scripts/layout_png.py
+	$(PYTHON) scripts/layout_png.py $< $@
+
 # COMMITTED VIEWS
 # signoff compares the committed copies with these builds.
 views: build/sequencer/sequencer_gates.spice build/sequencer/sequencer_logic.spice build/ladder_caps.spice
@@ -79,6 +105,7 @@ unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
+	signoff run signoff/ota.toml
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -1,5 +1,8 @@
 OTA differential and common-mode loop stability in the ladder, both clock phases
 .include spice/ladder_caps.spice
+* The bias block is a stimulus here. Where it is a cell of the configuration, signoff's copy
+* replaces this one.
+.include spice/bias.spice
 .param cpar=0.3p cadc_w=25.8u cload_w=40.7u
 
 * SUPPLIES
@@ -247,5 +250,12 @@ end
 
 echo "dm_pm_deg = $worst_dm"
 echo "cm_pm_deg = $worst_cm"
+let dm_worst = $worst_dm
+let cm_worst = $worst_cm
+let pm_min = dm_worst
+if cm_worst < dm_worst
+  let pm_min = cm_worst
+end
+echo "pm_min_deg = $&pm_min"
 .endc
 .end

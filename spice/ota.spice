@@ -97,12 +97,10 @@ Xcm_ref cm_ref cm_ref vdd_on vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p p
 Xcm_copy cm_error cm_ref vdd_on vdd sg13_lv_pmos w=8u l=4u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u   $ 1.8 uA, same as cm_ref
 Xzero cm_error cm_comp vss rppd w=0.5u l=20u b=23 $ 250 kohm, zero near 160 kHz
 * A MIM capacitor, so the integrating node sees no gate leakage at ff_hot.
-Xcomp cm_comp vdd_on cap_cmim w=51.6u l=51.6u $ 4 pF, 60 degrees of common-mode margin at ff_hot
+* Four 1 pF units, since the kit's MIM is 30 um a side at most.
+Xcomp_1 cm_comp vdd_on cap_cmim w=25.8u l=25.8u $ 4 pF in all, 60 degrees of common-mode margin at ff_hot
+Xcomp_2 cm_comp vdd_on cap_cmim w=25.8u l=25.8u
+Xcomp_3 cm_comp vdd_on cap_cmim w=25.8u l=25.8u
+Xcomp_4 cm_comp vdd_on cap_cmim w=25.8u l=25.8u
 
-* WIRING
-Xwire_outp outp vss cparasitic c=20f
-Xwire_outn outn vss cparasitic c=20f
-Xwire_ibias ibias vss cparasitic c=30f
-Xwire_cm_error cm_error vss cparasitic c=20f
-Xwire_vdd_on vdd_on vss cparasitic c=30f
 .ends ota

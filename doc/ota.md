@@ -127,6 +127,57 @@ noise reaches the differential output only through mismatch.
 took 828 s of CPU time (/usr/bin/time, user), against 733 s for the cut of commit 9b5090b (gain
 error 0.0020 dB, THD -104.9 dB, 158.5 uA), because the three OTAs carry 18 more PSP devices.
 
+## Layout
+
+The cell is drawn by layout/ota.tcl with the kit's Magic device generators and is 178.2 by
+196.1 um (`make layout`, which also adds EXTBlock over the resistors; the picture is
+doc/ota_layout.png, made by `make doc/ota_layout.png` with scripts/layout_png.py). From the
+bottom up it holds the 4 pF capacitor as four 1 pF MIM units, the CMFB resistors, the CMFB row,
+three rows of NMOS mirrors inside a p-tap guard ring, the fast NMOS row, the input block and four
+PMOS rows in one well on vdd.
+
+| Group | Arrangement |
+|---|---|
+| input pair | units of 15 fingers, A B B A over B A A B, the 7-finger slices in a row between them, a dummy at each row end; its own well on tail with an n-tap ring, inside a p-tap ring |
+| NMOS loads and sinks | units of 3 fingers, A C B E over E B C A (load_p, sink_p, load_n, sink_n), a dummy at each row end; the rectifier copies in a third row at the axis with dummies; all inside a p-tap ring |
+| PMOS output sources | units of 3 fingers interleaved p n p n p n, the CMFB sources beside them, a dummy at each end |
+| CMFB | each sense pair, its reference device and its tails on its own side of the axis, the degeneration resistors mirrored below them, the zero resistor and the capacitor beside them |
+| class-AB chain | rectifiers, turn-arounds and drive diodes next to the axis in the fast NMOS and PMOS rows, each side mirroring the other |
+
+Every transistor keeps its fingers upright. Sources and drains drop on metal2 to metal3 tracks in
+the channel below their row, and gates rise from the outer end of their bar to the channel above.
+Metal4 trunks join a net's tracks: ports and supplies in two buses beside the rows, internal
+nets of a pair among their devices, the positive side on the left and the negative side at the
+mirrored place. The two tracks of a pair cover mirrored spans or share one track on either side
+of the axis, and every other track covers a span centred on the axis. Supplies run on 2 um
+metal4 straps along the bottom (vss) and the top (vdd), and every port is labelled on metal4 in
+the top cell. The script reports any two nets whose wires would touch and then writes nothing.
+
+Magic extracts one device a finger (413, 14 of them shorted dummies). `make extract` merges the
+fingers of each device into one instance with the schematic's name (scripts/merge_fingers.py),
+and both configurations simulate that netlist, which keeps all of Magic's capacitance. The note
+on finger extraction gives the reasons.
+
+| Net pair | Extracted wiring capacitance | Difference |
+|---|---|---|
+| outp, outn | 131.8 fF, 127.0 fF | 3.73 % |
+| inp, inn | 121.8 fF, 125.6 fF | 3.07 % |
+
+The rectifier, turn-around and drive nodes of the class-AB chain carry 19 to 24 fF each. With
+50 to 90 fF on them, in the first cut, the overload deck did not recover (note on the class-AB
+nodes).
+
+Phase margins from the stability deck, worst of the three integrators in both phases:
+
+| Corner | Schematic, differential | Schematic, common mode | Extracted, differential | Extracted, common mode |
+|---|---|---|---|---|
+| tt | 76.7 | 62.0 | 74.8 | 59.2 |
+| ss_cold | 79.2 | 62.6 | 77.4 | 59.8 |
+| ff_hot | 73.3 | 61.6 | 71.4 | 58.8 |
+
+The extracted figures come from `signoff run signoff/ota.toml` and the schematic ones from
+`signoff sim signoff/ota.toml stability --schematic` on the same commit, 2026-12-23.
+
 ## Not met or not run
 
 - The peak output current, the figure as ota_op defines it, is 11.9, 12.9 and 13.0 times the
@@ -149,4 +200,5 @@ error 0.0020 dB, THD -104.9 dB, 158.5 uA), because the three OTAs carry 18 more 
   not simulated.
 - The block benches were run at the four crossings by `make crossings` at commit 5589998, and
   every row held (see the document on the crossing corners). The whole-circuit decks were not.
-- Every figure is of the schematic; the OTA is not drawn yet.
+- The figures of the sections before the layout are of the schematic. In the whole run the OTA
+  is the extracted one in every deck, and the bias block, clkgen and switches are schematics.

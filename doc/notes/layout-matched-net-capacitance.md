@@ -1,0 +1,15 @@
+# OTA layout: matched nets differed by up to 33 % in wiring capacitance
+
+In the first extraction of the OTA the wiring capacitance of outp was 14 % above that of outn,
+and that of inn 33 % above that of inp (158 and 137 fF, 96 and 134 fF). Each track ran from its
+net's devices to its own trunk. In a common-centroid row the two nets' devices are not mirror
+images (A B B A), so inn's tracks crossed more of the tail's well than inp's, and the p and n
+tracks of a channel had different neighbours (src_p beside outp, turn_a beside outn).
+
+The script now draws the two tracks of a pair over mirrored spans and every other track over a
+span centred on the axis, orders each channel's tracks as nested pairs (src_p outp sleep outn
+src_n), and keeps inp and inn two empty tracks from their channel's edges. The figures are now
+162.4 and 156.5 fF for outp and outn (3.7 %) and 122.5 and 125.9 fF for inp and inn (2.8 %),
+which the rows output_cap_match and input_cap_match hold at 5 %.
+
+Figures from benches/net_caps.py on Magic's extraction (make extract), 2026-12-23.
