@@ -27,7 +27,7 @@ row names another run.
      - Sequencer clock gated by en through the kit's clock-gating cell, minimum-size cells,
        clkgen behind its own header, itemised sleep budget of 0.65 uA.
      - ``sleep`` deck at ff_hot with the gate netlist and clk running (row ``sleep_current``).
-       Covered. The sleep deck gives 0.38 uA at ff_hot, inputs included.
+       Covered. The sleep deck gives 0.44 uA at ff_hot, inputs included.
    * - DR2
      - ff_hot: INT1's noise gain of 2.5, the output OTA's hold-phase noise and the flicker noise
        of small input devices exceed the OTA share of the noise budget.
@@ -35,7 +35,8 @@ row names another run.
      - Branch noise weighted by its own noise gain, OTAs get 70 uV, input devices of at least
        70 um2, estimate must hold 92 uV at ff_hot.
      - ``noise`` command bench (rows ``noise``, ``dynamic_range``). Covered. After the OTA
-       redesign of R3.1 the estimate is 76.1 uV at tt, 67.5 uV at ss_cold and 86.5 uV at ff_hot, with dynamic range 67.8 dB at worst.
+       redesign of R3.1 the estimate is 76.1 uV at tt, 67.5 uV at ss_cold and 86.6 uV at ff_hot,
+       with dynamic range 67.8 dB at worst.
    * - DR3
      - ff_hot, 1.32 V: a flipped-voltage-follower tail leaves saturation with vicm at 0.3 V.
      - serious
@@ -70,7 +71,8 @@ row names another run.
      - CMFB pair degenerated to sense at least 0.3 V a side.
      - ``overload`` deck, twice full scale at 20 kHz to 75 us and full scale after it (row
        ``overload_recovery``, 120 us, from the charge equations). Covered at tt and ff_hot under
-       signoff and at ss_cold by its stand-in ``overload_recovery_limited``: recovery in 30.0 us at tt, 48.0 us at ff_hot and 46.0 us at ss_cold (limited build), against 120 us.
+       signoff and at ss_cold by its stand-in ``overload_recovery_limited``: recovery in 30.0 us at tt, 50.0 us at
+       ff_hot and 44.0 us at ss_cold (limited build), against 120 us.
    * - DR8
      - Power-up with en high leaves the counter anywhere, and ready can rise before int_rst.
      - minor
@@ -101,7 +103,12 @@ row names another run.
      - serious
      - Draw the OTA with its CMFB as a Magic Tcl script, add a configuration of kind analog with
        DRC, LVS and extraction, and take pm_dm and pm_cm from the extracted netlist.
-     - Not built yet. Open. The layout and the analog configuration are not built.
+     - ``signoff/ota.toml`` (kind analog): the kit's DRC deck, LVS, extraction, the row
+       ``phase_margin`` on the extracted core and the layout fault ``crossed_load``; in
+       ``signoff/cullalias.toml`` every deck simulates the extracted OTA, so ``pm_dm`` and
+       ``pm_cm`` are taken from it. Covered. The extracted core keeps 58.8 deg at ff_hot
+       (common mode; 71.4 deg differential), against 61.6 deg on the schematic
+       (``signoff sim signoff/ota.toml stability --schematic`` on commit 69ac88d).
    * - R2.3
      - The wake-up deck starts with empty integrators, so it passes even when an integrator's
        reset does not work.
@@ -118,7 +125,8 @@ row names another run.
        current-mirror cell with output copies at a ratio of 1, NMOS mirrors and sinks of at least
        40 um2 at low gm/Id, class AB from rectifier-driven boosts that are off at rest (the OTA document).
      - ``noise`` command bench, each term printed at every corner (rows ``noise``,
-       ``dynamic_range``). Covered: 76.1 uV at tt, 67.5 uV at ss_cold and 86.5 uV at ff_hot, with dynamic range 67.8 dB at worst.
+       ``dynamic_range``). Covered: 76.1 uV at tt, 67.5 uV at ss_cold and 86.6 uV at ff_hot, with
+       dynamic range 67.8 dB at worst.
    * - R3.2
      - Seven kit flops with tiehi and two buf_1, clocked as in the decks, stop at 128 ns at tt;
        whole-circuit decks stop on clock edges at every corner. The kit's PSP103 has no Newton
@@ -137,7 +145,9 @@ row names another run.
        settled supply, the XSPICE logic view of the sequencer, a leaner clkgen (49 devices) and
        OTA (56).
      - The CPU time of the whole ``.ci/run`` on a clean clone, with each bench's time in the
-       table of CPU time in doc/: 148 CPU-minutes for the whole ``.ci/run`` of 2026-12-23 on a clean clone of commit 5bb9f45, 147.5 of them in signoff's simulations.
+       table of CPU time in doc/: 122 CPU-minutes for the whole ``.ci/run`` of 2026-12-24 on a
+       clean clone of commit 69ac88d, 120.1 of them in the filter's simulations and 0.7 in those
+       of the OTA's own configuration.
    * - R3.4
      - ss_cold: the Icarus co-simulation stops tone10k and tone20k with a time reversal at 17
        and 21 us.
@@ -153,7 +163,8 @@ row names another run.
      - serious
      - At least 5 MHz with the integrating-phase load at ss_cold, 55 deg as the floor.
      - ``ota_ac`` and ``stability`` at every corner (rows ``ota_settling``, ``pm_dm``,
-       ``pm_cm``). Covered: 626 ns at ss_cold with 6.4 MHz of unity gain, pm_dm 73.4 deg and pm_cm 60.9 deg at worst.
+       ``pm_cm``). Covered: 616 ns at ss_cold with 6.3 MHz of unity gain, pm_dm 71.4 deg and
+       pm_cm 58.8 deg at worst, on the extracted OTA.
    * - R3.6
      - The first run budget left out the fault reruns.
      - serious
@@ -166,7 +177,7 @@ row names another run.
      - Beside each 'tool:' row a row of our own at the same limit, on a command bench that runs
        the same deck through ngspice with the limited PSP103 (benches/limited_run.py).
      - Rows ``gain_10k_limited``, ``thd_limited``, ``gain_20k_limited`` and
-       ``overload_recovery_limited`` at ss_cold. Covered: 0.0026 dB, -82.5 dB, 0.060 dB and 46.0 us.
+       ``overload_recovery_limited`` at ss_cold. Covered: 0.0030 dB, -85.9 dB, 0.060 dB and 44.0 us.
    * - R3.8
      - The kT/C share was below the measured value (62 uV at ff_hot).
      - minor
@@ -187,7 +198,8 @@ row names another run.
      - serious
      - Balanced boosts, the CMFB supplying each sink's remaining current (note on the boost's
        common mode).
-     - The ``overload`` deck's cm_shift_mv, printed with no row of its own: 10.5 mV at tt, 9.0 mV at ff_hot and 9.8 mV at ss_cold (limited build).
+     - The ``overload`` deck's cm_shift_mv, printed with no row of its own: 10.8 mV at tt, 11.0 mV at ff_hot and
+       12.6 mV at ss_cold (limited build).
    * - R4.3
      - ss_cold: the tone and overload decks stop under the kit's model, so their rows are not
        judged there by signoff.

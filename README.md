@@ -15,7 +15,9 @@ times the quiescent current and the cell draws no extra current or noise at rest
 common-mode feedback comes from degenerated sense pairs whose error current is integrated on a
 compensation capacitor, so the output common mode sits within 1 mV of vocm over the swing. The
 switches are real sg13_lv devices (transmission gates where the signal passes, single NMOS at
-the virtual grounds) and every capacitor is a cap_cmim. The OTA document in doc/ gives the OTA's own figures.
+the virtual grounds) and every capacitor is a cap_cmim. The OTA is drawn in Magic (layout/ota.tcl)
+and signed off on its own, and every deck of the filter simulates its extraction. The OTA
+document in doc/ gives the OTA's own figures and its layout.
 
 ```
             clk   en                                   ready
@@ -35,11 +37,16 @@ the virtual grounds) and every capacitor is a cap_cmim. The OTA document in doc/
 
 ## Results
 
-The figures below are of the schematic (kit devices with junction areas and estimated wire
-loads), worst of tt, ss_cold and ff_hot and of every mismatch sample unless a corner is named.
-All come from one whole run, the `.ci/run` of 2026-12-23 on a clean clone of commit 5bb9f45 with an empty HOME (exit 0, 148 CPU-minutes and 25.4 minutes of wall time on 8 cores by /usr/bin/time). None of them is
-extracted or from a model, and noise is an estimate from kT/C and the OTAs' .noise. That run
-ended SIGNOFF OPEN: every item still open stands in `signoff/pending`.
+The figures below are of the whole circuit with the OTA as extracted from its layout (Magic's
+capacitance, fingers merged) and every other block as a schematic (kit devices with junction
+areas and estimated wire loads), worst of tt, ss_cold and ff_hot and of every mismatch sample
+unless a corner is named. signoff reports these rows as met "on the schematic", because the
+other blocks have no layout. All come from one whole run, the `.ci/run` of 2026-12-24 on a clean
+clone of commit 69ac88d with an empty HOME (exit 0, 122 CPU-minutes and 21.8 minutes of wall
+time on 8 cores by /usr/bin/time). None of them is from a model, and noise is an estimate from
+kT/C and the OTAs' .noise. In that run `signoff run signoff/ota.toml` ended SIGNOFF PASS and
+`signoff run signoff/cullalias.toml` ended SIGNOFF OPEN: every item still open stands in
+`signoff/pending`.
 
 Under the kit's PSP103 the tone10k, tone20k and overload decks stop at ss_cold on a clock edge
 (note on clock-edge stalls in doc/notes), so gain_10k, gain_20k, thd and overload_recovery are
@@ -49,37 +56,42 @@ with 'tool:'.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
-| gain_10k | within 0.5 dB | 0.016 dB at ff_hot; 0.0026 dB at ss_cold, limited | tone10k, tone10k_limited |
-| gain_20k | within 0.5 dB | 0.057 dB at tt; 0.060 dB at ss_cold, limited | tone20k, tone20k_limited |
+| gain_10k | within 0.5 dB | 0.016 dB at ff_hot; 0.0030 dB at ss_cold, limited | tone10k, tone10k_limited |
+| gain_20k | within 0.5 dB | 0.058 dB at tt; 0.060 dB at ss_cold, limited | tone20k, tone20k_limited |
 | stopband | at least 35 dB at tt | 44.5 dB | stopband |
-| thd | at most -60 dB | -100.2 dB at ff_hot; -82.5 dB at ss_cold, limited | tone10k, tone10k_limited |
-| thd_mismatch | at most -60 dB, 5 samples | -104.8 dB | tone10k, tt |
-| thd_stretch | at most -70 dB at tt | -105.3 dB | tone10k |
-| noise | at most 106 uV | 86.5 uV at ff_hot (kT/C 62.0, INT1 38.0 white and 22.2 flicker) | noise |
+| thd | at most -60 dB | -100.7 dB at ff_hot; -85.9 dB at ss_cold, limited | tone10k, tone10k_limited |
+| thd_mismatch | at most -60 dB, 5 samples | -103.5 dB | tone10k, tt |
+| thd_stretch | at most -70 dB at tt | -105.8 dB | tone10k |
+| noise | at most 106 uV | 86.6 uV at ff_hot (kT/C 62.0, INT1 38.1 white and 22.2 flicker) | noise |
 | dynamic_range | at least 66 dB | 67.8 dB at ff_hot | noise |
 | wake_time | at most 20 us | 15.0 us | wakeup |
-| wake_cm | at most 10 mV | 1.44 mV at ff_hot | wakeup |
-| wake_cm_mismatch | at most 10 mV, 10 samples | 9.40 mV in sample 10 (INT2's output 7.2 mV below vocm, vocm 2.2 mV low); 1.9 to 5.3 mV in the others | wakeup, tt |
-| startup | at most 10 us | 2.7 ns at ss_cold | startup |
+| wake_cm | at most 10 mV | 1.43 mV at ff_hot | wakeup |
+| wake_cm_mismatch | at most 10 mV, 10 samples | 5.40 mV in sample 2; 1.1 to 5.39 mV in the others | wakeup, tt |
+| startup | at most 10 us | 4.7 ns at ss_cold | startup |
 | sleep_current | at most 1 uA at ff_hot | 0.44 uA | sleep |
 | active_current | at most 250 uA at tt | 153 uA | tone10k |
-| pm_dm | at least 55 deg | 73.4 deg at ff_hot | stability |
-| pm_cm | at least 55 deg | 60.9 deg at ff_hot | stability |
-| overload_recovery (own) | at most 120 us | 48.0 us at ff_hot; 46.0 us at ss_cold, limited | overload, overload_limited |
+| pm_dm | at least 55 deg | 71.4 deg at ff_hot | stability |
+| pm_cm | at least 55 deg | 58.8 deg at ff_hot | stability |
+| phase_margin (OTA configuration) | at least 55 deg | 58.8 deg at ff_hot | stability in signoff/ota.toml |
+| output_cap_match (own, OTA configuration) | at most 5 % | 3.73 % (outp 131.8 fF, outn 127.0 fF) | net_caps |
+| input_cap_match (own, OTA configuration) | at most 5 % | 3.07 % (inp 121.8 fF, inn 125.6 fF) | net_caps |
+| overload_recovery (own) | at most 120 us | 50.0 us at ff_hot; 44.0 us at ss_cold, limited | overload, overload_limited |
 | ota_peak_current (own) | at least 10 times the quiescent current | 9.1 at tt, missed (sourcing output; pending) | ota_op |
 | ota_saturation (own) | at least 0 mV | 23.9 mV at ff_hot; 16.7 mV at ff_hot and 1.14 V | ota_op |
 | ota_dc_gain (own) | at least 54 dB | 60.3 dB at ff_hot | ota_op |
-| ota_cm_offset (own) | at most 5 mV | 0.88 mV at ss_cold | ota_op |
-| ota_settling (own) | at most 800 ns | 626 ns at ss_cold | ota_ac |
-| ota_adc_kick (own) | at most 30 uV | 6.9 uV at ff_hot | ota_ac |
-| vicm_at_release (own) | at most 1 mV at ss_cold | 0.25 mV, en at four clk phases | wakeup |
+| ota_cm_offset (own) | at most 5 mV | 0.93 mV at ss_cold | ota_op |
+| ota_settling (own) | at most 800 ns | 616 ns at ss_cold | ota_ac |
+| ota_adc_kick (own) | at most 30 uV | 4.1 uV at ff_hot | ota_ac |
+| vicm_at_release (own) | at most 1 mV at ss_cold | 0.26 mV, en at four clk phases | wakeup |
 | tgate_ron (own) | at most 5000 ohm | 3318 ohm at ss_cold | tgate |
 | sleep_complements (own) | at most 50 mV | 0 mV | clkgen |
 
 The planted fault no_startup (the bias reference without its start-up devices) is caught: with
-it the reference stays off at ss_cold. The model, the sequencer's own benches and flow and the
-OTA layout are not built yet, and the OTA's sourcing peak current is 9.1 times its quiescent
-current at tt against a target of 10 (`signoff/pending`). The table of each bench's time in doc/ comes from the same
+it the reference stays off at ss_cold. So is the layout fault crossed_load (one unit of an NMOS
+load wired to the other side), which fails LVS in signoff/ota.toml. The OTA cell is 178.2 by
+196.1 um. The model and the sequencer's own benches and flow are not built yet, and the OTA's
+sourcing peak current is 9.1 times its quiescent current at tt against a target of 10
+(`signoff/pending`). The table of each bench's time in doc/ comes from the same
 run, and the OTA document, the crossing results and the notes in doc/notes give the rest.
 
 ## Ports
@@ -96,17 +108,21 @@ run, and the OTA document, the crossing results and the notes in doc/notes give 
 ## Using it
 
 The project needs the machine's ngspice 45, OpenVAF (openvaf-r, for the limited PSP103 build),
-Yosys with read_slang, Icarus Verilog 13, the IHP SG13G2 kit 0.3.0 under `PDK_ROOT` (default
-`/opt/pdk`), Python 3 with pip, and `signoff`, the sign-off command of this workplace. `signoff
+Yosys with read_slang, Icarus Verilog 13, Magic 8.3, the IHP SG13G2 kit 0.3.0 under `PDK_ROOT`
+(default `/opt/pdk`), Python 3 with pip (KLayout's Python module comes from requirements.txt),
+and `signoff`, the sign-off command of this workplace. `signoff
 run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
     make sim-tt    # simulate the whole filter at tt with a 10 kHz full-scale tone; prints gain and THD
-    make test      # unit tests, then signoff run signoff/cullalias.toml
+    make test      # unit tests, then signoff run signoff/ota.toml and signoff/cullalias.toml
 
-`make crossings` runs each block's shortest bench at the crossing corners, outside CI.
+`make layout` draws the OTA into build/gds/ota.gds, `make extract` extracts it with its fingers
+merged (build/extracted/ota_merged.spice, which both configurations simulate), and
+`make doc/ota_layout.png` redraws the committed picture of the layout. `make crossings` runs
+each block's shortest bench at the crossing corners, outside CI.
 
 ## Files
 
@@ -114,10 +130,11 @@ Two commands do all the set-up on a fresh machine:
 |---|---|
 | spice/ | one block a file: ota, bias, clkgen, tgate, nswitch, integrator, cullalias; ladder_caps (generated by scripts/design_ladder.py); the sequencer's gate netlist and its XSPICE logic view (both generated from rtl/sequencer.sv by `make sequencer`) |
 | rtl/sequencer.sv | wake-up sequencer |
-| scripts/ | ladder design script, gate netlist and logic view writers |
+| layout/ota.tcl | the OTA's layout, drawn with the kit's Magic device generators (`make layout`) |
+| scripts/ | ladder design script, gate netlist and logic view writers, the EXTBlock and finger-merging steps of the layout, the layout picture |
 | sim/ | the patch that adds Newton limiting to a copy of the kit's PSP103 (`make psp103`) |
 | crossings/ | the crossing-corner runs outside CI (`make crossings`, results in doc/crossings.md) |
-| benches/ | ngspice decks, the tone and overload measurements, the noise estimate and the runner of the stand-in benches with the limited PSP103 |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, the tone and overload measurements, the noise estimate, the matched-net capacitance of the extracted OTA and the runner of the stand-in benches with the limited PSP103 |
+| signoff/ | sign-off configurations of the filter (cullalias.toml) and of the drawn OTA (ota.toml), the locked limits and the pending list |
 | tests/ | unit tests of the measurement code and the build steps; tests/cases holds the reduced case of the clock-edge stop, tests/faults the planted faults |
-| doc/ | design review table, the OTA's figures, the crossing results, the CPU time of each bench and notes on design failures |
+| doc/ | design review table, the OTA's figures and layout picture (ota_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |

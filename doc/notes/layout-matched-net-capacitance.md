@@ -6,10 +6,12 @@ net's devices to its own trunk. In a common-centroid row the two nets' devices a
 images (A B B A), so inn's tracks crossed more of the tail's well than inp's, and the p and n
 tracks of a channel had different neighbours (src_p beside outp, turn_a beside outn).
 
-The script now draws the two tracks of a pair over mirrored spans and every other track over a
-span centred on the axis, orders each channel's tracks as nested pairs (src_p outp sleep outn
-src_n), and keeps inp and inn two empty tracks from their channel's edges. The figures are now
-162.4 and 156.5 fF for outp and outn (3.7 %) and 122.5 and 125.9 fF for inp and inn (2.8 %),
-which the rows output_cap_match and input_cap_match hold at 5 %.
+The script now draws the two tracks of a pair over mirrored spans, or on one shared track where
+the two nets lie on either side of the axis, draws every other track over a span centred on the
+axis, orders each channel's tracks as nested pairs (src_p outp sleep outn src_n), and keeps inp
+and inn two empty tracks from their channel's edges. The figures are now 131.8 and 127.0 fF for
+outp and outn (3.7 %) and 121.8 and 125.6 fF for inp and inn (3.1 %), which the rows
+output_cap_match and input_cap_match hold at 5 %. The rest of the outputs' difference comes from
+the output cascode row, where the boost sources' drains cross the other output's track.
 
 Figures from benches/net_caps.py on Magic's extraction (make extract), 2026-12-23.
