@@ -327,8 +327,8 @@ sd tail_b2 c1 deg_b2 vss
 
 # MIRROR ROWS
 # Loads and sinks in units of three fingers, common-centroid over two rows with dummies at the
-# ends: A C B E above E B C A. The rectifier copies sit in a third row at the axis, near the
-# rectifiers.
+# ends: A C B E in the lower row and E B C A in the upper. The rectifier copies sit in a third
+# row at the axis, near the rectifiers.
 set y [top_of {*}$row_n1]
 set c2 [channel c2 [expr {$y + 0.6}] {outp/outn vocm bias_n - snk_p/snk_n left/right vss}]
 gates c2 bias_n tail_a2 tail_a1 bias_diode tail_b1 tail_b2
@@ -417,9 +417,9 @@ sd drive_bleed_b c4 drive_b vss
 sd inv_n c4 sleep vss
 
 # INPUT PAIR
-# Units of fifteen fingers in a common centroid, A B B A over B A A B, with the rectifier slices
-# in a row between them. The block has its own well on the tail, an n-tap ring inside it and a
-# p-tap ring around it.
+# Units of fifteen fingers in a common centroid, A B B A in the lower row and B A A B in the
+# upper, with the rectifier slices in a row between them. The block has its own well on the
+# tail, an n-tap ring inside it and a p-tap ring around it.
 set y [top_of {*}$row_n3]
 set c5 [channel c5 [expr {$y + 0.6}] {drive_a rect_a bias_n en casc_n rect_b drive_b - left vss tail right}]
 gates c5 bias_n drive_bleed_a rect_bleed_a rect_bleed_b drive_bleed_b

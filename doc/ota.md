@@ -138,8 +138,8 @@ PMOS rows in one well on vdd.
 
 | Group | Arrangement |
 |---|---|
-| input pair | units of 15 fingers, A B B A over B A A B, the 7-finger slices in a row between them, a dummy at each row end; its own well on tail with an n-tap ring, inside a p-tap ring |
-| NMOS loads and sinks | units of 3 fingers, A C B E over E B C A (load_p, sink_p, load_n, sink_n), a dummy at each row end; the rectifier copies in a third row at the axis with dummies; all inside a p-tap ring |
+| input pair | units of 15 fingers, A B B A in the lower row and B A A B in the upper, the 7-finger slices in a row between them, a dummy at each row end; its own well on tail with an n-tap ring, inside a p-tap ring |
+| NMOS loads and sinks | units of 3 fingers, A C B E in the lower row and E B C A in the upper (load_p, sink_p, load_n, sink_n), a dummy at each row end; the rectifier copies in a third row at the axis with dummies; all inside a p-tap ring |
 | PMOS output sources | units of 3 fingers interleaved p n p n p n, the CMFB sources beside them, a dummy at each end |
 | CMFB | each sense pair, its reference device and its tails on its own side of the axis, the degeneration resistors mirrored below them, the zero resistor and the capacitor beside them |
 | class-AB chain | rectifiers, turn-arounds and drive diodes next to the axis in the fast NMOS and PMOS rows, each side mirroring the other |
