@@ -42,37 +42,32 @@ proc check_wires {} {
     return $bad
 }
 
+# A terminal's place in the cell
+proc at {inst label} {
+    units internal
+    goto $inst/$label
+    set b [box values]
+    units microns
+    return [list [expr {0.005*[lindex $b 0]}] [expr {0.005*[lindex $b 1]}]]
+}
+
 # TRANSISTORS
 # mos NAME TYPE W L NF X Y places the generator's device with strip 0 at X and the bottom of its
 # diffusion at Y. W is the whole width, as in the schematic. Strip i carries the drain when i is
 # even and the source when it is odd.
 set dev {}
 proc mos {name type W L nf x y} {
-    global dev top
+    global dev
     set w [expr {$W/double($nf)}]
+    set first [expr {$nf == 1 ? "D" : "D0"}]
     box 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $L nf $nf guard 0 conn_gates 1 topc 1 botc 0 \
         viagate 0 viasrc 100 viadrn 100
-    set cell [instance list celldef $name]
-    units internal
+    lassign [at $name $first] sx sy
     select cell $name
-    set placed [box values]
-    load $cell
-    select top cell
-    set own [box values]
-    if {$nf == 1} {findlabel D} else {findlabel D0}
-    set strip [box values]
-    load $top
-    units microns
-    set sx [expr {0.005*(([lindex $strip 0]+[lindex $strip 2])/2.0 + [lindex $placed 0] - [lindex $own 0])}]
-    set sy [expr {0.005*(([lindex $strip 1]+[lindex $strip 3])/2.0 + [lindex $placed 1] - [lindex $own 1]) - $w/2.0}]
-    select cell $name
-    move [g [expr {$x - $sx}]]um [g [expr {$y - $sy}]]um
+    move [g [expr {$x - $sx}]]um [g [expr {$y - $sy + $w/2.0}]]um
     select clear
-    units internal
-    if {$nf == 1} {goto $name/D} else {goto $name/D0}
-    set x0 [expr {0.005*[lindex [box values] 0]}]
-    units microns
+    set x0 [lindex [at $name $first] 0]
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [g [expr {$x0 + $i*($L + 0.38)}]] }
     dict set dev $name [dict create xs $xs ybot $y ytop [g [expr {$y+$w}]] ygate [g [expr {$y+$w+0.22}]]]
@@ -256,15 +251,6 @@ proc ring {kind x1 y1 x2 y2} {
     tap $kind $x1 [expr {$y2-0.36}] $x2
     vtap $kind $x1 $y1 $y2
     vtap $kind [expr {$x2-0.36}] $y1 $y2
-}
-
-# A terminal's place in the cell
-proc at {inst label} {
-    units internal
-    goto $inst/$label
-    set b [box values]
-    units microns
-    return [list [expr {0.005*[lindex $b 0]}] [expr {0.005*[lindex $b 1]}]]
 }
 
 # PORT LABELS

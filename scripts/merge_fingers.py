@@ -158,20 +158,29 @@ def signature(nodes, model):
     return (model, frozenset(nodes[:2]))
 
 
+def instance(number, line):
+    """(name, nodes, model, (w, l)) of an instance line; a size it does not give is None."""
+    (name, *nodes, model), settings = split_fields(fields_of(line))
+    params = dict(field.lower().split("=", 1) for field in settings)
+    try:
+        size = tuple(value(params[key]) if key in params else None for key in ("w", "l"))
+    except ValueError as error:
+        raise ParseError(number, line, str(error)) from None
+    return name, nodes, model, size
+
+
+def is_instance(line):
+    fields = fields_of(line)
+    return bool(fields) and fields[0].lower().startswith("x")
+
+
 def schematic_devices(text):
     """{signature: [(name, w, l)]} of every instance line, in the schematic's order."""
     found = {}
     for number, line, raw in logical_lines(text):
-        fields = fields_of(line)
-        if not fields or not fields[0].lower().startswith("x"):
-            continue
-        (name, *nodes, model), settings = split_fields(fields)
-        params = dict(field.lower().split("=", 1) for field in settings)
-        try:
-            size = tuple(value(params[key]) if key in params else None for key in ("w", "l"))
-        except ValueError as error:
-            raise ParseError(number, line, str(error)) from None
-        found.setdefault(signature(nodes, model), []).append((name, *size))
+        if is_instance(line):
+            name, nodes, model, size = instance(number, line)
+            found.setdefault(signature(nodes, model), []).append((name, *size))
     return found
 
 
@@ -184,20 +193,17 @@ def rename(lines, schematic_text):
     devices = schematic_devices(schematic_text)
     renamed = []
     for number, line, raw in logical_lines("\n".join(lines)):
-        fields = fields_of(line)
-        if not fields or not fields[0].lower().startswith("x"):
+        if not is_instance(line):
             renamed.extend(raw)
             continue
-        (name, *nodes, model), settings = split_fields(fields)
-        params = dict(field.lower().split("=", 1) for field in settings)
-        drawn = tuple(value(params[key]) if key in params else None for key in ("w", "l"))
+        name, nodes, model, drawn = instance(number, line)
         choices = devices.get(signature(nodes, model), [])
         match = next((choice for choice in choices if close(drawn[0], choice[1]) and close(drawn[1], choice[2])
                       or model not in MOS_MODELS), None)
         if match is None:
             raise ParseError(number, line, "no device of the schematic has these nets and sizes")
         choices.remove(match)
-        renamed.append(" ".join([match[0], *fields[1:]]))
+        renamed.append(" ".join([match[0], *fields_of(line)[1:]]))
     left = [name for choices in devices.values() for name, *size in choices]
     if left:
         raise ValueError(f"schematic devices with no drawn match: {' '.join(left)}")

@@ -99,8 +99,8 @@ Xzero cm_error cm_comp vss rppd w=0.5u l=20u b=23 $ 250 kohm, zero near 160 kHz
 * A MIM capacitor, so the integrating node sees no gate leakage at ff_hot.
 * Four 1 pF units, since the kit's MIM is 30 um a side at most.
 Xcomp_1 cm_comp vdd_on cap_cmim w=25.8u l=25.8u $ 4 pF in all, 60 degrees of common-mode margin at ff_hot
-Xcomp_2 cm_comp vdd_on cap_cmim w=25.8u l=25.8u
-Xcomp_3 cm_comp vdd_on cap_cmim w=25.8u l=25.8u
-Xcomp_4 cm_comp vdd_on cap_cmim w=25.8u l=25.8u
+Xcomp_2 cm_comp vdd_on cap_cmim w=25.8u l=25.8u $ same as Xcomp_1
+Xcomp_3 cm_comp vdd_on cap_cmim w=25.8u l=25.8u $ same as Xcomp_1
+Xcomp_4 cm_comp vdd_on cap_cmim w=25.8u l=25.8u $ same as Xcomp_1
 
 .ends ota

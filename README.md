@@ -110,9 +110,9 @@ run, and the OTA document, the crossing results and the notes in doc/notes give 
 The project needs the machine's ngspice 45, OpenVAF (openvaf-r, for the limited PSP103 build),
 Yosys with read_slang, Icarus Verilog 13, Magic 8.3, the IHP SG13G2 kit 0.3.0 under `PDK_ROOT`
 (default `/opt/pdk`), Python 3 with pip (KLayout's Python module comes from requirements.txt),
-and `signoff`, the sign-off command of this workplace. `signoff
-run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`.
+and `signoff`, the sign-off command of this workplace. `signoff run` ends with one verdict line,
+and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -136,5 +136,5 @@ each block's shortest bench at the crossing corners, outside CI.
 | crossings/ | the crossing-corner runs outside CI (`make crossings`, results in doc/crossings.md) |
 | benches/ | ngspice decks, the tone and overload measurements, the noise estimate, the matched-net capacitance of the extracted OTA and the runner of the stand-in benches with the limited PSP103 |
 | signoff/ | sign-off configurations of the filter (cullalias.toml) and of the drawn OTA (ota.toml), the locked limits and the pending list |
-| tests/ | unit tests of the measurement code and the build steps; tests/cases holds the reduced case of the clock-edge stop, tests/faults the planted faults |
+| tests/ | unit tests of the measurement code and the build steps; tests/cases holds the test inputs written here (among them the reduced case of the clock-edge stop), tests/faults the planted faults |
 | doc/ | design review table, the OTA's figures and layout picture (ota_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |

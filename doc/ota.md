@@ -198,8 +198,8 @@ on the same commit (69ac88d).
   PSP103 and ran there with the limited build (see the README's results).
 - The overload deck drives the filter at twice full scale for 75 us, which holds the OTAs in
   sustained overdrive with their ladder loads; the output common mode moved by at most 12.6 mV
-  (cm_shift_mv at ss_cold with the limited build, same run). A sustained overdrive of the OTA alone with free outputs was
-  not simulated.
+  (cm_shift_mv at ss_cold with the limited build, same run). A sustained overdrive of the OTA
+  alone with free outputs was not simulated.
 - The block benches were run at the four crossings by `make crossings` at commit 5589998, and
   every row held (see the document on the crossing corners). The whole-circuit decks were not.
 - The figures of the sections before the layout are of the schematic. In the whole run the OTA
