@@ -70,9 +70,8 @@ row names another run.
      - minor
      - CMFB pair degenerated to sense at least 0.3 V a side.
      - ``overload`` deck, twice full scale at 20 kHz to 75 us and full scale after it (row
-       ``overload_recovery``, 120 us, from the charge equations). Covered at tt and ff_hot under
-       signoff and at ss_cold by its stand-in ``overload_recovery_limited``: recovery in 30.0 us at tt, 50.0 us at
-       ff_hot and 44.0 us at ss_cold (limited build), against 120 us.
+       ``overload_recovery``, 120 us, from the charge equations). Covered at every corner: recovery
+       in 30.0 us at tt, 50.0 us at ff_hot and 44.0 us at ss_cold, against 120 us.
    * - DR8
      - Power-up with en high leaves the counter anywhere, and ready can rise before int_rst.
      - minor
@@ -108,7 +107,7 @@ row names another run.
        ``signoff/cullalias.toml`` every deck simulates the extracted OTA, so ``pm_dm`` and
        ``pm_cm`` are taken from it. Covered. The extracted core keeps 58.8 deg at ff_hot
        (common mode; 71.4 deg differential), against 61.6 deg on the schematic
-       (``signoff sim signoff/ota.toml stability --schematic`` on commit 69ac88d).
+       (``signoff sim signoff/ota.toml stability --schematic`` on commit 1cdc7bb).
    * - R2.3
      - The wake-up deck starts with empty integrators, so it passes even when an integrator's
        reset does not work.
@@ -137,7 +136,7 @@ row names another run.
        PSP103 (``make psp103``), equal to the kit's in ids, gm, gds, gmb and four capacitances,
        for the stand-ins of R3.7.
      - tests/cases/clock_edge_stop.sp with its pytest, tests/test_psp103_limited.py, and the
-       whole run: every whole-circuit deck runs to its end at tt and ff_hot and in every mismatch sample, and the startup, wakeup and sleep decks also at ss_cold; tone10k, tone20k and overload stop at ss_cold (R3.7). Open for those three.
+       whole run: every whole-circuit deck runs to its end at tt and ff_hot and in every mismatch sample, and the startup, wakeup, sleep and overload decks also at ss_cold; tone10k and tone20k stop at ss_cold (R3.7). Open for those two.
    * - R3.3
      - One whole run took 437 CPU-minutes; CI on 2 cores in 120 minutes allows about 220.
      - serious
@@ -145,8 +144,8 @@ row names another run.
        settled supply, the XSPICE logic view of the sequencer, a leaner clkgen (49 devices) and
        OTA (56).
      - The CPU time of the whole ``.ci/run`` on a clean clone, with each bench's time in the
-       table of CPU time in doc/: 122 CPU-minutes for the whole ``.ci/run`` of 2026-12-24 on a
-       clean clone of commit 69ac88d, 120.1 of them in the filter's simulations and 0.7 in those
+       table of CPU time in doc/: 117.7 CPU-minutes for the whole ``.ci/run`` of 2026-12-24 on a
+       clean clone of commit 1cdc7bb, 115.8 of them in the filter's simulations and 0.7 in those
        of the OTA's own configuration.
    * - R3.4
      - ss_cold: the Icarus co-simulation stops tone10k and tone20k with a time reversal at 17
@@ -176,8 +175,9 @@ row names another run.
      - serious
      - Beside each 'tool:' row a row of our own at the same limit, on a command bench that runs
        the same deck through ngspice with the limited PSP103 (benches/limited_run.py).
-     - Rows ``gain_10k_limited``, ``thd_limited``, ``gain_20k_limited`` and
-       ``overload_recovery_limited`` at ss_cold. Covered: 0.0030 dB, -85.9 dB, 0.060 dB and 44.0 us.
+     - Rows ``gain_10k_limited``, ``thd_limited`` and ``gain_20k_limited`` at ss_cold. Covered: 0.0030 dB, -86.2 dB and 0.060 dB. The
+       overload deck now runs to its end at ss_cold under signoff, so ``overload_recovery_limited``
+       and its 'tool:' row were removed.
    * - R3.8
      - The kT/C share was below the measured value (62 uV at ff_hot).
      - minor
@@ -189,17 +189,17 @@ row names another run.
        class-AB cell).
      - serious
      - Output stacks and boost chains of the headroom fix; each node of a boost chain bleeds.
-     - ``overload`` deck at tt and ff_hot and its stand-in at ss_cold (rows
-       ``overload_recovery`` and ``overload_recovery_limited``): recovery in 30.0 us at tt, 48.0 us at ff_hot and 46.0 us at ss_cold (limited build), against 120 us. No block bench of INT2
-       in its hold phase alone was run.
+     - ``overload`` deck at every corner (row ``overload_recovery``): recovery in 30.0 us at tt,
+       50.0 us at ff_hot and 44.0 us at ss_cold, against 120 us. No block bench of INT2 in its
+       hold phase alone was run.
    * - R4.2
      - Overload at ff_hot: sink boosts stronger than source boosts pull the output common mode
        down, by 374 mV in the first class-AB cell.
      - serious
      - Balanced boosts, the CMFB supplying each sink's remaining current (note on the boost's
        common mode).
-     - The ``overload`` deck's cm_shift_mv, printed with no row of its own: 10.8 mV at tt, 11.0 mV at ff_hot and
-       12.6 mV at ss_cold (limited build).
+     - The ``overload`` deck's cm_shift_mv, printed with no row of its own: 11.0 mV at tt, 11.0 mV at ff_hot and
+       12.7 mV at ss_cold.
    * - R4.3
      - ss_cold: the tone and overload decks stop under the kit's model, so their rows are not
        judged there by signoff.

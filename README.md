@@ -42,40 +42,39 @@ capacitance, fingers merged) and every other block as a schematic (kit devices w
 areas and estimated wire loads), worst of tt, ss_cold and ff_hot and of every mismatch sample
 unless a corner is named. signoff reports these rows as met "on the schematic", because the
 other blocks have no layout. All come from one whole run, the `.ci/run` of 2026-12-24 on a clean
-clone of commit 69ac88d with an empty HOME (exit 0, 122 CPU-minutes and 21.8 minutes of wall
+clone of commit 1cdc7bb with an empty HOME (exit 0, 117.7 CPU-minutes and 21.4 minutes of wall
 time on 8 cores by /usr/bin/time). None of them is from a model, and noise is an estimate from
 kT/C and the OTAs' .noise. In that run `signoff run signoff/ota.toml` ended SIGNOFF PASS and
 `signoff run signoff/cullalias.toml` ended SIGNOFF OPEN: every item still open stands in
 `signoff/pending`.
 
-Under the kit's PSP103 the tone10k, tone20k and overload decks stop at ss_cold on a clock edge
-(note on clock-edge stalls in doc/notes), so gain_10k, gain_20k, thd and overload_recovery are
-judged there by rows of our own that run the same decks with the limited build of the kit's own
-PSP103 ("limited" below), and their own rows stand in `signoff/pending` with a reason that starts
-with 'tool:'.
+Under the kit's PSP103 the tone10k and tone20k decks stop at ss_cold on a clock edge (note on
+clock-edge stalls in doc/notes), so gain_10k, gain_20k and thd are judged there by rows of our
+own that run the same decks with the limited build of the kit's own PSP103 ("limited" below),
+and their own rows stand in `signoff/pending` with a reason that starts with 'tool:'.
 
 | Row | Limit | Result | Bench |
 |---|---|---|---|
 | gain_10k | within 0.5 dB | 0.016 dB at ff_hot; 0.0030 dB at ss_cold, limited | tone10k, tone10k_limited |
 | gain_20k | within 0.5 dB | 0.058 dB at tt; 0.060 dB at ss_cold, limited | tone20k, tone20k_limited |
 | stopband | at least 35 dB at tt | 44.5 dB | stopband |
-| thd | at most -60 dB | -100.7 dB at ff_hot; -85.9 dB at ss_cold, limited | tone10k, tone10k_limited |
-| thd_mismatch | at most -60 dB, 5 samples | -103.5 dB | tone10k, tt |
-| thd_stretch | at most -70 dB at tt | -105.8 dB | tone10k |
+| thd | at most -60 dB | -100.8 dB at ff_hot; -86.2 dB at ss_cold, limited | tone10k, tone10k_limited |
+| thd_mismatch | at most -60 dB, 5 samples | -104.7 dB | tone10k, tt |
+| thd_stretch | at most -70 dB at tt | -106.3 dB | tone10k |
 | noise | at most 106 uV | 86.6 uV at ff_hot (kT/C 62.0, INT1 38.1 white and 22.2 flicker) | noise |
 | dynamic_range | at least 66 dB | 67.8 dB at ff_hot | noise |
 | wake_time | at most 20 us | 15.0 us | wakeup |
 | wake_cm | at most 10 mV | 1.43 mV at ff_hot | wakeup |
-| wake_cm_mismatch | at most 10 mV, 10 samples | 5.40 mV in sample 2; 1.1 to 5.39 mV in the others | wakeup, tt |
+| wake_cm_mismatch | at most 10 mV, 10 samples | 7.61 mV in sample 10; 1.0 to 6.64 mV in the others | wakeup, tt |
 | startup | at most 10 us | 4.7 ns at ss_cold | startup |
 | sleep_current | at most 1 uA at ff_hot | 0.44 uA | sleep |
 | active_current | at most 250 uA at tt | 153 uA | tone10k |
 | pm_dm | at least 55 deg | 71.4 deg at ff_hot | stability |
 | pm_cm | at least 55 deg | 58.8 deg at ff_hot | stability |
 | phase_margin (OTA configuration) | at least 55 deg | 58.8 deg at ff_hot | stability in signoff/ota.toml |
-| output_cap_match (own, OTA configuration) | at most 5 % | 3.73 % (outp 131.8 fF, outn 127.0 fF) | net_caps |
+| output_cap_match (own, OTA configuration) | at most 5 % | 3.71 % (outp 131.8 fF, outn 127.0 fF) | net_caps |
 | input_cap_match (own, OTA configuration) | at most 5 % | 3.07 % (inp 121.8 fF, inn 125.6 fF) | net_caps |
-| overload_recovery (own) | at most 120 us | 50.0 us at ff_hot; 44.0 us at ss_cold, limited | overload, overload_limited |
+| overload_recovery (own) | at most 120 us | 50.0 us at ff_hot (44.0 us at ss_cold) | overload |
 | ota_peak_current (own) | at least 10 times the quiescent current | 9.1 at tt, missed (sourcing output; pending) | ota_op |
 | ota_saturation (own) | at least 0 mV | 23.9 mV at ff_hot; 16.7 mV at ff_hot and 1.14 V | ota_op |
 | ota_dc_gain (own) | at least 54 dB | 60.3 dB at ff_hot | ota_op |

@@ -160,7 +160,7 @@ on finger extraction gives the reasons.
 
 | Net pair | Extracted wiring capacitance | Difference |
 |---|---|---|
-| outp, outn | 131.8 fF, 127.0 fF | 3.73 % |
+| outp, outn | 131.8 fF, 127.0 fF | 3.71 % |
 | inp, inn | 121.8 fF, 125.6 fF | 3.07 % |
 
 The rectifier, turn-around and drive nodes of the class-AB chain carry 19 to 24 fF each. With
@@ -177,7 +177,7 @@ Phase margins from the stability deck, worst of the three integrators in both ph
 
 The extracted figures and the capacitances come from signoff/ota.toml in the whole run named in
 the README, and the schematic margins from `signoff sim signoff/ota.toml stability --schematic`
-on the same commit (69ac88d).
+on the same commit (1cdc7bb).
 
 ## Not met or not run
 
@@ -189,16 +189,16 @@ on the same commit (69ac88d).
   settling took 406 to 476 ns. It was not rerun on the cell of commit 8302e7c. The offset of the
   CMFB rests on its tails (64 um2 in weak inversion) and on its mirror (32 um2). In the whole
   run named in the README, the wakeup deck's ten mismatch samples put an OTA's output common
-  mode up to 5.40 mV from vdd/2 at ready against the 10 mV of wake_cm_mismatch. With the
+  mode up to 7.61 mV from vdd/2 at ready against the 10 mV of wake_cm_mismatch. With the
   schematic OTA (the run of commit 5bb9f45) one sample reached 9.40 mV. The extracted netlist
   lists its devices in another order, and which draw each device takes from a fixed seed was
   not traced, so the two sets of samples are not compared.
 - Every whole-circuit deck ran with this cell in that whole run, at tt, ss_cold and ff_hot and
-  in every mismatch sample; tone10k, tone20k and overload stop at ss_cold under the kit's
-  PSP103 and ran there with the limited build (see the README's results).
+  in every mismatch sample; tone10k and tone20k stop at ss_cold under the kit's PSP103 and ran
+  there with the limited build (see the README's results).
 - The overload deck drives the filter at twice full scale for 75 us, which holds the OTAs in
-  sustained overdrive with their ladder loads; the output common mode moved by at most 12.6 mV
-  (cm_shift_mv at ss_cold with the limited build, same run). A sustained overdrive of the OTA
+  sustained overdrive with their ladder loads; the output common mode moved by at most 12.7 mV
+  (cm_shift_mv at ss_cold, same run). A sustained overdrive of the OTA
   alone with free outputs was not simulated.
 - The block benches were run at the four crossings by `make crossings` at commit 5589998, and
   every row held (see the document on the crossing corners). The whole-circuit decks were not.

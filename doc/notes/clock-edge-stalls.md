@@ -39,14 +39,18 @@ later edge or in another run.
 
 ## What still stops
 
-Under the kit's model the tone10k, tone20k and overload decks stop at ss_cold, at 117, 79 and
-69 us, each at the start of a rising clk edge with "cause unrecorded". Their rows (gain_10k,
-gain_20k, thd and overload_recovery) stand in signoff/pending as 'tool:' rows, and rows of our
-own at the same limits at ss_cold stand in for them: command benches that run the same decks,
-models and cells through benches/limited_run.py with the limited PSP103 build (make psp103).
+Under the kit's model, with the schematic OTA (whole run of commit 5bb9f45), the tone10k, tone20k
+and overload decks stopped at ss_cold, at 117, 79 and 69 us, each at the start of a rising clk
+edge with "cause unrecorded". With the extracted OTA (whole run of commit 1cdc7bb) tone10k stops
+at 123 us and tone20k at 69 us, again on rising clk edges, and the overload deck runs to its end.
+The rows of the two tone decks (gain_10k, gain_20k and thd) stand in signoff/pending as 'tool:'
+rows, and rows of our own at the same limits at ss_cold stand in for them: command benches that
+run the same decks, models and cells through benches/limited_run.py with the limited PSP103
+build (make psp103). Where a deck stops moves with small changes of the circuit, so a deck that
+runs through now may stop again after one.
 The tone20k deck at ss_cold was also run with the old tolerances (stop at 63 us), with gmin
 raised (83 us), without the node shunts (79 us) and with trap (185 us), on copies of its run
 folder at commit e40a8fd.
 
 Runs: `signoff sim signoff/cullalias.toml BENCH` of each whole-circuit deck on 2026-12-23, the
-startup settings on copies of its run folders, and the whole run named in the README.
+startup settings on copies of its run folders, and the whole runs of commits 5bb9f45 and 1cdc7bb.

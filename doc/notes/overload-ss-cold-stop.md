@@ -29,5 +29,9 @@ from /usr/bin/time), the ss_cold figures read from the run folder's overload.dat
 Since then the XSPICE logic view has replaced the co-simulation, and no time reversal is left.
 The ss_cold run still stops, at 69 us on a rising clk edge with "cause unrecorded", for the cause
 in the note on clock-edge stalls, so overload_recovery stands in signoff/pending as a 'tool:' row
-and overload_recovery_limited judges ss_cold with the limited PSP103 build: 45.98 us, THD
--80.1 dB, cm_shift 9.8 mV (whole run named in the README).
+and overload_recovery_limited judged ss_cold with the limited PSP103 build: 45.98 us, THD
+-80.1 dB, cm_shift 9.8 mV (whole run of commit 5bb9f45).
+
+With the extracted OTA, placed to the 5 nm grid (whole run of commit 1cdc7bb), the deck runs to
+its end at ss_cold under the kit's model: 43.98 us, THD -88.6 dB, cm_shift 12.7 mV. The 'tool:'
+row, the stand-in bench and its row were removed.

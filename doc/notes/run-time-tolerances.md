@@ -36,11 +36,14 @@ time as reported by the run.
 ## The whole run
 
 The whole `.ci/run` of 2026-12-23 on a clean clone of commit 5bb9f45 took 148 CPU-minutes by
-/usr/bin/time, against 437 for the first circuit's run and 200 allowed. The table of each bench's
-time in doc/ comes from that run. Against the architecture's shares a run: tone10k takes 180 s
+/usr/bin/time, against 437 for the first circuit's run and 200 allowed. Against the architecture's shares a run: tone10k takes 180 s
 at ss_cold, where it stops, and 593 to 623 s elsewhere (about 10 minutes against its share of
 8); tone20k 420 s at tt and ff_hot (7.0 minutes against 6); stopband 192 s (against 5 minutes);
 wakeup 53 to 82 s (against 2.5 minutes). The stand-ins with the limited PSP103 add 21
 CPU-minutes, and the no_startup fault's rerun 2. An earlier clean-clone run of commit 30d0fac,
 with the same decks, took 140 CPU-minutes, so the time of a run varies by about 5 % with the
 machine's load.
+
+With the extracted OTA the whole `.ci/run` of 2026-12-24 on a clean clone of commit 1cdc7bb took
+117.7 CPU-minutes, and the table of each bench's time in doc/ comes from that run. tone10k takes
+459 to 487 s a run outside ss_cold, where it stops (note on finger extraction).
