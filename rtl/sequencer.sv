@@ -39,13 +39,15 @@ module sequencer #(
     else if (count != 3'(READY)) count <= count + 3'd1;
 
   // OUTPUTS
+  // ready also waits for released, so a counter that starts at READY still runs the integrators
+  // for a clock period before the output is called valid.
   always_ff @(posedge gated_clk or negedge en)
     if (!en) begin
       released <= 1'b0;
       ready    <= 1'b0;
     end else begin
       released <= sync[1] && count >= 3'(RELEASE) && count <= 3'(READY);
-      ready    <= sync[1] && count == 3'(READY);
+      ready    <= sync[1] && released && count == 3'(READY);
     end
 
   assign run = sync[1];

@@ -6,29 +6,28 @@ ain [clk en] [d_clk d_en] in_bridge
 
 * LOGIC
 aone d_one pullup
-a1 d_count_1_ d__abc_322_new_n13 inverter_gate
+a1 d_count_1_ d__abc_323_new_n13 inverter_gate
 a2 d_count_2_ d_int_rst inverter_gate
-a3 [d__abc_322_new_n13 d_run] d__abc_322_new_n15 and_gate
-a4 [d_count_2_ d_count_0_] d__abc_322_new_n16 and_gate
-a5 [d__abc_322_new_n15 d__abc_322_new_n16] d__22y and_gate
-a6 [d_count_1_ d_count_0_] d__abc_322_new_n18 nand_gate
-a7 [d_int_rst d__abc_322_new_n18] d__abc_322_new_n19 nand_gate
-a8 [d_int_rst d_run] d__abc_322_new_n20 and_gate
-a9 [d_count_2_ d_count_1_] d__abc_322_new_n21 nand_gate
-a10 [d_run d__abc_322_new_n21] d__abc_322_new_n22 and_gate
-a11 [d__abc_322_new_n19 d__abc_322_new_n22] d__20y and_gate
-a12 [d_int_rst d_count_0_] d__abc_322_new_n24 nand_gate
-a13 [d__abc_322_new_n22 d__abc_322_new_n24] d__abc_322_auto_rtlil_cc_3497_MuxGate_319 and_gate
-a14 [d_count_1_ d_count_0_] d__abc_322_new_n26 xor_gate
-a15 [d__abc_322_new_n20 d__abc_322_new_n26] d__abc_322_auto_rtlil_cc_3497_MuxGate_321 and_gate
-a16 d__abc_322_auto_rtlil_cc_3497_MuxGate_319 d_gated_clk null ~d_en d_count_0_ null flop
-a17 d__abc_322_auto_rtlil_cc_3497_MuxGate_321 d_gated_clk null ~d_en d_count_1_ null flop
+a3 [d_count_1_ d_count_0_] d__abc_323_new_n15 nand_gate
+a4 [d_int_rst d__abc_323_new_n15] d__abc_323_new_n16 nand_gate
+a5 [d__abc_323_new_n13 d_run] d__abc_323_new_n17 nand_gate
+a6 [d_int_rst d_run] d__abc_323_new_n18 nand_gate
+a7 [d__abc_323_new_n17 d__abc_323_new_n18] d__abc_323_new_n19 nand_gate
+a8 [d__abc_323_new_n16 d__abc_323_new_n19] d__20y and_gate
+a9 [d_count_0_ d_count_2_] d__abc_323_new_n22 nand_gate
+a10 [d__abc_323_new_n17 d__abc_323_new_n22] d__23y nor_gate
+a11 [d_int_rst d_count_0_] d__abc_323_new_n24 nand_gate
+a12 [d__abc_323_new_n19 d__abc_323_new_n24] d__abc_323_auto_rtlil_cc_3497_MuxGate_318 and_gate
+a13 [d_count_1_ d_count_0_] d__abc_323_new_n26 xnor_gate
+a14 [d__abc_323_new_n18 d__abc_323_new_n26] d__abc_323_auto_rtlil_cc_3497_MuxGate_322 nor_gate
+a15 d__abc_323_auto_rtlil_cc_3497_MuxGate_318 d_gated_clk null ~d_en d_count_0_ null flop
+a16 d__abc_323_auto_rtlil_cc_3497_MuxGate_322 d_gated_clk null ~d_en d_count_1_ null flop
+a17 d__20y d_gated_clk null ~d_en d_count_2_ null flop
 a18 d_one d_gated_clk null ~d_en d_sync_0_ null flop
 a19 d_sync_0_ d_gated_clk null ~d_en d_run null flop
-a20 d__22y d_gated_clk null ~d_en d_ready null flop
-a21 d__20y d_gated_clk null ~d_en d_count_2_ null flop
-a22 d_en ~d_clk null null d_clock_gate_latch null latch
-a22_and [d_clk d_clock_gate_latch] d_gated_clk clock_and
+a20 d__23y d_gated_clk null ~d_en d_ready null flop
+a21 d_en ~d_clk null null d_clock_gate_latch null latch
+a21_and [d_clk d_clock_gate_latch] d_gated_clk clock_and
 
 * OUTPUT BUFFERS
 aout [d_en d_int_rst d_run d_ready] [bias_en_drive int_rst_drive run_drive ready_drive] out_bridge
@@ -41,7 +40,8 @@ xready ready ready_drive vdd vss sg13g2_buf_1
 .model and_gate d_and rise_delay=5e-11 fall_delay=5e-11
 .model inverter_gate d_inverter rise_delay=5e-11 fall_delay=5e-11
 .model nand_gate d_nand rise_delay=5e-11 fall_delay=5e-11
-.model xor_gate d_xor rise_delay=5e-11 fall_delay=5e-11
+.model nor_gate d_nor rise_delay=5e-11 fall_delay=5e-11
+.model xnor_gate d_xnor rise_delay=5e-11 fall_delay=5e-11
 .model flop d_dff clk_delay=1.9e-10 reset_delay=2.4e-10 set_delay=2.4e-10 rise_delay=1e-11 fall_delay=1e-11
 .model latch d_dlatch data_delay=1e-10 enable_delay=1e-10 rise_delay=1e-11 fall_delay=1e-11
 .model clock_and d_and rise_delay=7e-11 fall_delay=7e-11
