@@ -6,7 +6,7 @@ CELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 CONFIG := signoff/cullalias.toml
 OSDI := $(KIT)/libs.tech/ngspice/osdi
 
-.PHONY: all setup sequencer caps psp103 layout extract views unit test signoff sim-tt crossings clean
+.PHONY: all setup sequencer caps psp103 layout extract views unit test signoff sim-tt crossings records plots flow clean
 
 all: setup sequencer caps psp103 extract
 
@@ -112,6 +112,26 @@ test: unit signoff
 
 sim-tt: all
 	signoff sim $(CONFIG) tone10k --corner tt --samples 0
+
+# SEQUENCER PLACE AND ROUTE
+# The kit's stock OpenROAD flow at its slow and fast corners, into build/flow; the flow bench of
+# signoff/cullalias.toml runs the same script.
+flow:
+	$(PYTHON) flow/run.py
+
+# LONG RECORDS
+# The model's fine response and THD against level, with its default (tt) parameters. Every point
+# is recorded with its limit, met or missed.
+records:
+	$(PYTHON) scripts/model_record.py
+
+# DATASHEET CURVES
+# From the records, the wakeup deck at tt and the noise bench at every corner.
+plots: records doc/ota_layout.png
+	signoff sim $(CONFIG) noise
+	signoff sim $(CONFIG) wakeup --corner tt --samples 0
+	$(PYTHON) scripts/datasheet_plots.py --wakeup build/signoff/cullalias.sim.wakeup/spec/wakeup/tt \
+	  --noise build/signoff/cullalias.sim.noise/spec/noise
 
 # CROSSING CORNERS
 # Outside CI: the short block benches once at each crossing of the supply, temperature and

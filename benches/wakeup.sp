@@ -14,6 +14,9 @@ ren en_src en 200
 * XSPICE gates make ngspice cut trtol to 1. The analog blocks keep the usual 7.
 set xtrtol=7
 tran 0.5u 60u 0 0.1u
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup.dat v(en) v(ready) v(xdut.int_rst) v(xdut.vicm) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n)
 let half = vecmax(v(vdd)) / 2
 meas tran t_en when v(en)=0.55 rise=2
 meas tran t_release when v(xdut.int_rst)=0.55 fall=2
