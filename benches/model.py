@@ -392,7 +392,7 @@ def main(argv=None):
 
         ota_ac = ROOT / "benches" / "ota_ac.sp"
         ac = run_ngspice(compose_block(ota_ac, header, netlist), "ota_ac", work,
-                         ("gain_db", "ugf_mhz", "large_ipeak_ua"))
+                         ("gain_db", "ugf_mhz", "settle_ns", "large_ipeak_ua"))
         op = run_ngspice(compose_block(ROOT / "benches" / "ota_op.sp", header, netlist), "ota_op", work,
                          ("gain_min_db",))
         ota = ota_parameters(ac, op, cap_factor, ota_ac_network(ota_ac))
@@ -427,6 +427,8 @@ def main(argv=None):
             print(f"{name}_over_c11 = {caps[name] / caps['c11']:.4f}")
     print(f"ota_gain_db = {ota['gain_db']:.2f}")
     print(f"ota_gain_fs_db = {ota['gain_fs_db']:.2f}")
+    print(f"ota_ugf_mhz = {ac['ugf_mhz']:.3f}")
+    print(f"ota_settle_ns = {ac['settle_ns']:.1f}")
     print(f"ota_gm_us = {ota['gm'] * 1e6:.2f}")
     print(f"ota_peak_ua = {ota['peak_current'] * 1e6:.1f}")
     print(f"circuit_gain_db = {circuit_gain:.5f}")
