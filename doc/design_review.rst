@@ -56,7 +56,9 @@ row names another run.
      - INT1 with beta of 0.5 at 3 MHz needs 0.98 us to settle to 0.01 %.
      - minor
      - Unity-gain target of 4 MHz with the integrating-phase load at every corner.
-     - ``ota_ac`` bench prints unity-gain frequency and settling. Covered by the ``ota_ac`` bench, 11.5 to 13.8 MHz, with no row of its own until the model bench exists.
+     - ``ota_ac`` bench prints unity-gain frequency and settling (row ``ota_settling``), and the
+       model bench runs it at each corner for the model's transconductance. Covered. Settling
+       takes 616 ns at ss_cold against 800 ns, and the model's transconductance is 263 to 342 uS.
    * - DR6
      - ss_cold: near 0.65 V both devices of the input transmission gate have about 0.1 V of
        overdrive.
@@ -77,8 +79,11 @@ row names another run.
      - minor
      - en must be low while VDD rises and for two clk periods after, and every unused state
        returns to sleep.
-     - Sequencer reset test in Icarus (row ``sequencer_reset``) and a random-state case in its
-       self-checking bench. Open. The reset test and the self-checking bench are not built.
+     - Sequencer reset test in Icarus (row ``sequencer_reset``) and a start from every state in
+       its self-checking bench (row ``sequencer_bench``). Covered. The reset test counts no
+       unknown output, and the bench starts from all 32 synchroniser and counter codes with no
+       failure. It first found ready rising together with the release from a forced count of 5,
+       and ready now also waits for the release.
    * - DR9
      - Five captured periods after 300 us and an idle gate-level sequencer made tone10k half of
        the CI time.
@@ -144,9 +149,9 @@ row names another run.
        settled supply, the XSPICE logic view of the sequencer, a leaner clkgen (49 devices) and
        OTA (56).
      - The CPU time of the whole ``.ci/run`` on a clean clone, with each bench's time in the
-       table of CPU time in doc/: 117.7 CPU-minutes for the whole ``.ci/run`` of 2026-12-24 on a
-       clean clone of commit 1cdc7bb, 115.8 of them in the filter's simulations and 0.7 in those
-       of the OTA's own configuration.
+       table of CPU time in doc/: 141.8 CPU-minutes for the whole ``.ci/run`` of 2026-12-24 on a
+       clean clone of commit 398d3fe, 140.0 of them in the filter's benches (the model 11.0, its
+       fault 11.3, the sequencer's flow 0.6) and 0.7 in those of the OTA's own configuration.
    * - R3.4
      - ss_cold: the Icarus co-simulation stops tone10k and tone20k with a time reversal at 17
        and 21 us.
@@ -167,7 +172,8 @@ row names another run.
    * - R3.6
      - The first run budget left out the fault reruns.
      - serious
-     - The fault rerun (no_startup, the startup deck at every corner) counts in the whole run's
+     - The fault reruns (no_startup, the startup deck at every corner; ladder_ratio, the model
+       bench at every corner; early_ready, the sequencer's testbench) count in the whole run's
        time.
      - The whole run's CPU time (R3.3). Covered.
    * - R3.7

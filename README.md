@@ -41,12 +41,13 @@ The figures below are of the whole circuit with the OTA as extracted from its la
 capacitance, fingers merged) and every other block as a schematic (kit devices with junction
 areas and estimated wire loads), worst of tt, ss_cold and ff_hot and of every mismatch sample
 unless a corner is named. signoff reports these rows as met "on the schematic", because the
-other blocks have no layout. All come from one whole run, the `.ci/run` of 2026-12-24 on a clean
-clone of commit 1cdc7bb with an empty HOME (exit 0, 117.7 CPU-minutes and 21.4 minutes of wall
-time on 8 cores by /usr/bin/time). None of them is from a model, and noise is an estimate from
+other blocks have no layout. passband and model_match come from the real-number model, and
+the sequencer's rows from logic simulation and its routed layout. All come from one whole run,
+the `.ci/run` of 2026-12-24 on a clean clone of commit 398d3fe with an empty HOME (exit 0, 141.8
+CPU-minutes and 29.9 minutes of wall time on 8 cores by /usr/bin/time). Noise is an estimate from
 kT/C and the OTAs' .noise. In that run `signoff run signoff/ota.toml` ended SIGNOFF PASS and
 `signoff run signoff/cullalias.toml` ended SIGNOFF OPEN: every item still open stands in
-`signoff/pending`.
+`signoff/pending`. The datasheet in doc/ gives the same rows with their margins and curves.
 
 Under the kit's PSP103 the tone10k and tone20k decks stop at ss_cold on a clock edge (note on
 clock-edge stalls in doc/notes), so gain_10k, gain_20k and thd are judged there by rows of our
@@ -58,6 +59,8 @@ and their own rows stand in `signoff/pending` with a reason that starts with 'to
 | gain_10k | within 0.5 dB | 0.016 dB at ff_hot; 0.0030 dB at ss_cold, limited | tone10k, tone10k_limited |
 | gain_20k | within 0.5 dB | 0.058 dB at tt; 0.060 dB at ss_cold, limited | tone20k, tone20k_limited |
 | stopband | at least 35 dB at tt | 44.5 dB | stopband |
+| passband (model) | within 0.5 dB, 20 Hz to 20 kHz | 0.115 dB at ff_hot, at 9.5 kHz | model |
+| model_match (model against transistors) | at most 0.2 dB at 10 kHz | 0.0013 dB at ss_cold | model |
 | thd | at most -60 dB | -100.8 dB at ff_hot; -86.2 dB at ss_cold, limited | tone10k, tone10k_limited |
 | thd_mismatch | at most -60 dB, 5 samples | -104.7 dB | tone10k, tt |
 | thd_stretch | at most -70 dB at tt | -106.3 dB | tone10k |
@@ -84,14 +87,21 @@ and their own rows stand in `signoff/pending` with a reason that starts with 'to
 | vicm_at_release (own) | at most 1 mV at ss_cold | 0.26 mV, en at four clk phases | wakeup |
 | tgate_ron (own) | at most 5000 ohm | 3318 ohm at ss_cold | tgate |
 | sleep_complements (own) | at most 50 mV | 0 mV | clkgen |
+| sequencer_bench | no failure | 0 failures | sequencer |
+| sequencer_reset | no unknown output | 0 unknowns | sequencer |
+| flow_violations | none | 0 router DRC and antenna violations | flow |
+| flow_setup | at least 0 ns | 1199 ns (slow corner) | flow |
+| flow_hold | at least 0 ns | 0.123 ns (fast corner) | flow |
 
-The planted fault no_startup (the bias reference without its start-up devices) is caught: with
-it the reference stays off at ss_cold. So is the layout fault crossed_load (one unit of an NMOS
-load wired to the other side), which fails LVS in signoff/ota.toml. The OTA cell is 178.2 by
-196.1 um. The model and the sequencer's own benches and flow are not built yet, and the OTA's
-sourcing peak current is 9.1 times its quiescent current at tt against a target of 10
-(`signoff/pending`). The table of each bench's time in doc/ comes from the same
-run, and the OTA document, the crossing results and the notes in doc/notes give the rest.
+Four planted faults are caught. no_startup (the bias reference without its start-up devices)
+leaves the reference off at ss_cold. ladder_ratio (the I2-into-V1 capacitors entered with the
+size of the V1-into-I2 ones) moves the model's passband by 1.9 dB. early_ready (ready decoded from
+the release's count range) fails the sequencer's testbench. The layout fault crossed_load (one
+unit of an NMOS load wired to the other side) fails LVS in signoff/ota.toml. The OTA cell is 178.2
+by 196.1 um. The OTA's sourcing peak current is 9.1 times its quiescent current at tt against a
+target of 10, and the clk and en edges are 0.49 ns slower than the cells' Liberty limit
+(`signoff/pending`). The table of each bench's time in doc/ comes from the same run, and the
+datasheet, the OTA document, the crossing results and the notes in doc/notes give the rest.
 
 ## Ports
 
@@ -107,7 +117,8 @@ run, and the OTA document, the crossing results and the notes in doc/notes give 
 ## Using it
 
 The project needs the machine's ngspice 45, OpenVAF (openvaf-r, for the limited PSP103 build),
-Yosys with read_slang, Icarus Verilog 13, Magic 8.3, the IHP SG13G2 kit 0.3.0 under `PDK_ROOT`
+Yosys with read_slang, Icarus Verilog 13, Magic 8.3, OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME` (default `/opt/orfs/flow`) and KLayout, the IHP SG13G2 kit 0.3.0 under `PDK_ROOT`
 (default `/opt/pdk`), Python 3 with pip (KLayout's Python module comes from requirements.txt),
 and `signoff`, the sign-off command of this workplace. `signoff run` ends with one verdict line,
 and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed
@@ -121,7 +132,15 @@ Two commands do all the set-up on a fresh machine:
 `make layout` draws the OTA into build/gds/ota.gds, `make extract` extracts it with its fingers
 merged (build/extracted/ota_merged.spice, which both configurations simulate), and
 `make doc/ota_layout.png` redraws the committed picture of the layout. `make crossings` runs
-each block's shortest bench at the crossing corners, outside CI.
+each block's shortest bench at the crossing corners, outside CI. `make flow` takes the sequencer
+through the kit's stock OpenROAD flow into build/flow. `make records` writes the model's long
+records (doc/records: the fine response, and THD against level), and `make plots` redraws the
+datasheet's curves in doc/plots from them and from the noise and wakeup benches.
+
+The model (model/cullalias_model.sv) has the macro's ports with real-valued inp, inn, outp and
+outn, so it can stand in for the macro in a chip-level SystemVerilog testbench.
+model/example_bench.sv is a short example. Compile it in Icarus with -g2012 -gspecify, together
+with rtl/sequencer.sv and the kit's sg13g2_stdcell.v and sg13g2_udp.v, for the clock-gating cell.
 
 ## Files
 
@@ -129,11 +148,13 @@ each block's shortest bench at the crossing corners, outside CI.
 |---|---|
 | spice/ | one block a file: ota, bias, clkgen, tgate, nswitch, integrator, cullalias; ladder_caps (generated by scripts/design_ladder.py); the sequencer's gate netlist and its XSPICE logic view (both generated from rtl/sequencer.sv by `make sequencer`) |
 | rtl/sequencer.sv | wake-up sequencer |
+| model/ | the filter's real-number model and an example chip-level testbench |
+| flow/ | the sequencer's place-and-route script on the kit's stock OpenROAD flow, its configuration and constraints |
 | layout/ota.tcl | the OTA's layout, drawn with the kit's Magic device generators (`make layout`) |
-| scripts/ | ladder design script, gate netlist and logic view writers, the EXTBlock and finger-merging steps of the layout, the layout picture |
+| scripts/ | ladder design script, gate netlist and logic view writers, the EXTBlock and finger-merging steps of the layout, the layout picture, the model's long records and the datasheet's curves |
 | sim/ | the patch that adds Newton limiting to a copy of the kit's PSP103 (`make psp103`) |
 | crossings/ | the crossing-corner runs outside CI (`make crossings`, results in doc/crossings.md) |
-| benches/ | ngspice decks, the tone and overload measurements, the noise estimate, the matched-net capacitance of the extracted OTA and the runner of the stand-in benches with the limited PSP103 |
+| benches/ | ngspice decks, the tone and overload measurements, the noise estimate, the matched-net capacitance of the extracted OTA, the runner of the stand-in benches with the limited PSP103, the model bench, and the sequencer's self-checking testbench and reset test |
 | signoff/ | sign-off configurations of the filter (cullalias.toml) and of the drawn OTA (ota.toml), the locked limits and the pending list |
 | tests/ | unit tests of the measurement code and the build steps; tests/cases holds the test inputs written here (among them the reduced case of the clock-edge stop), tests/faults the planted faults |
-| doc/ | design review table, the OTA's figures and layout picture (ota_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |
+| doc/ | datasheet with its curves (plots/, made by `make plots`) and the model's records (records/, made by `make records`), design review table, the OTA's figures and layout picture (ota_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |
