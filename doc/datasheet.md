@@ -7,9 +7,9 @@ ripple, 0 dB passband gain and a transmission zero at 80.9 kHz. It drives the ch
 between audio bursts and is ready within 20 us of its enable.
 
 Each of the three integrators uses the same single-stage, fully differential class-AB OTA with
-continuous-time common-mode feedback, drawn and extracted (layout below). The bias, the bottom-
-plate switch network and the two-phase non-overlap generator are transistor schematics, and a
-SystemVerilog sequencer starts the bias, holds the integrators in reset and raises ready. Nothing
+continuous-time common-mode feedback, drawn and extracted (layout below). The bias, the
+bottom-plate switch network and the two-phase non-overlap generator are transistor schematics, and
+a SystemVerilog sequencer starts the bias, holds the integrators in reset and raises ready. Nothing
 is trimmed.
 
 ## Ports
