@@ -26,13 +26,18 @@ class RunError(RuntimeError):
     pass
 
 
+def with_corner(lines, header, netlist):
+    """Deck lines with the corner's header and cells after the first, the title line."""
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ".end"]) + "\n"
+
+
 def compose(deck_text, header, netlist):
-    """The deck with the corner's header and cells after its title line."""
+    """A whole-circuit deck, whose title line is a comment, with the corner's header and cells."""
     lines = deck_text.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise RunError("the deck has no title line")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ".end"]) + "\n"
+    return with_corner(lines, header, netlist)
 
 
 def start_up(init):

@@ -184,8 +184,7 @@ def compose_block(deck, header, netlist):
     lines = Path(deck).read_text().splitlines()
     if not lines:
         raise ModelError(f"{deck} is empty")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *body, ".end"]) + "\n"
+    return limited_run.with_corner(lines, header, netlist)
 
 
 def run_ngspice(deck_text, name, work, names):
