@@ -45,7 +45,7 @@ flops. en must be low while vdd rises and for two clk periods after.
 | Step after en rises | Time |
 |---|---|
 | bias reference out of its zero-current state | 4.7 ns at ss_cold |
-| integrators released | about 11 us |
+| integrators released | about 11 us, two clock periods before ready |
 | ready | 15.0 us, 20 us at most |
 
 ![Wake-up at tt](plots/wakeup.png)
@@ -104,7 +104,7 @@ transition limit at the sequencer's first cells. Both stand in the pending list.
 | gain at 10 kHz, model | -0.0987 dB | -0.0975 dB | -0.1138 dB |
 | gain at 10 kHz, circuit | -0.0983 dB | -0.0962 dB | -0.1150 dB |
 
-In the model's fine response at tt (`make records`) the passband stays within -0.1 and +0.04 dB,
+In the model's fine response at tt (`make records` at commit dcf8c7c) the passband stays within -0.1 and +0.04 dB,
 and the stopband from 70.4 kHz reaches 38.2 dB at 71 kHz and 39.9 dB near 150 kHz, where the
 analog prototype gives 40 dB. THD at full scale is -107 dB, and the model clips between 1.4 and
 1.6 Vpp of input.
