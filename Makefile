@@ -67,30 +67,36 @@ build/psp103/.spiceinit: build/psp103/psp103.osdi
 	printf '%s\n' "set num_threads=1" "osdi '$(abspath $<)'" \
 	  "osdi '$(OSDI)/psp103_nqs.osdi'" "osdi '$(OSDI)/r3_cmc.osdi'" "osdi '$(OSDI)/mosvar.osdi'" > $@
 
-# OTA LAYOUT
-# Magic leaves EXTBlock out of its rppd resistors, which the kit's decks need. Magic's extraction
-# has one device a finger, and the merged netlist one a device as in the schematic, which is what
-# both configurations simulate.
+# LAYOUTS
+# Every layout/NAME.tcl but the shared procedures is a drawn leaf block with its own
+# signoff/NAME.toml. Magic leaves EXTBlock out of its rppd resistors, which the kit's decks need.
+# Magic's extraction has one device a finger, and the merged netlist one a device as in the
+# schematic, which is what the configurations simulate.
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := $(filter-out devices,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 
-layout: build/gds/ota.gds
+layout: $(BLOCKS:%=build/gds/%.gds)
+extract: $(BLOCKS:%=build/extracted/%_merged.spice)
 
-build/gds/ota.gds: layout/ota.tcl scripts/gds_extblock.py
+build/gds/%.gds: layout/%.tcl layout/devices.tcl scripts/gds_extblock.py
 	rm -f $@
 	mkdir -p build/layout
-	$(MAGIC) layout/ota.tcl > build/layout/ota.log 2>&1 || true
-	test -f $@ || { cat build/layout/ota.log; exit 1; }
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || true
+	test -f $@ || { cat build/layout/$*.log; exit 1; }
 	$(PYTHON) scripts/gds_extblock.py $@
 
-extract: build/extracted/ota_merged.spice
+build/extracted/%_merged.spice: build/gds/%.gds spice/%.spice signoff/%.toml scripts/merge_fingers.py
+	rm -rf build/extracted/$*
+	signoff extract signoff/$*.toml $* -D merged= --to build/extracted/$*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*/$*.spice --schematic spice/$*.spice --output $@
 
-build/extracted/ota_merged.spice: build/gds/ota.gds spice/ota.spice signoff/ota.toml scripts/merge_fingers.py
-	rm -rf build/extracted/magic
-	signoff extract signoff/ota.toml ota -D merged= --to build/extracted/magic
-	$(PYTHON) scripts/merge_fingers.py build/extracted/magic/ota.spice --schematic spice/ota.spice --output $@
+# One block's layout, or its layout and merged extraction (make layout-bias, make extract-bias)
+.PRECIOUS: build/gds/%.gds build/extracted/%_merged.spice
+layout-%: build/gds/%.gds ;
+extract-%: build/extracted/%_merged.spice ;
 
-# The committed picture of the layout
-doc/ota_layout.png: build/gds/ota.gds scripts/layout_png.py
+# The committed pictures of the layouts
+doc/%_layout.png: build/gds/%.gds scripts/layout_png.py
 	$(PYTHON) scripts/layout_png.py $< $@
 
 # COMMITTED VIEWS
