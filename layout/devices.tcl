@@ -72,6 +72,23 @@ proc mos {name type W L nf x y} {
     dict set dev $name [dict create xs $xs ybot $y ytop [g [expr {$y+$w}]] ygate [g [expr {$y+$w+0.22}]]]
 }
 
+# single NAME TYPE W L END X Y places a one-finger device with no vias, its gate centred on X, the
+# bottom of its diffusion at Y and its gate contact at END (top or bottom). The drain strip is the
+# left one.
+proc single {name type W L end x y} {
+    global dev
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $W l $L nf 1 guard 0 conn_gates 0 \
+        topc [expr {$end eq "top"}] botc [expr {$end eq "bottom"}] viagate 0 viasrc 0 viadrn 0
+    lassign [at $name D] dx dy
+    lassign [at $name S] sx sy
+    select cell $name
+    move [g [expr {$x - ($dx + $sx)/2.0}]]um [g [expr {$y - $dy + $W/2.0}]]um
+    select clear
+    set xs [list [lindex [at $name D] 0] [lindex [at $name S] 0]]
+    dict set dev $name [dict create xs $xs ybot $y ytop [g [expr {$y+$W}]] ygate [lindex [at $name G] 1]]
+}
+
 # A row of devices, left to right and centred on X, with the bottoms of their diffusions at Y.
 proc row {y x items} {
     global GAP
