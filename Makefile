@@ -112,6 +112,8 @@ unit: all
 
 signoff: all
 	signoff run signoff/ota.toml
+	signoff run signoff/tgate.toml
+	signoff run signoff/nswitch.toml
 	signoff run $(CONFIG)
 
 test: unit signoff

@@ -2,7 +2,7 @@
 set -u
 
 CONFIG=crossings/crossings.toml
-BENCHES="ota_op ota_ac stability bias_op clkgen tgate"
+BENCHES="ota_op ota_ac stability bias_op clkgen tgate nswitch"
 CORNERS="ss_cold_typ ff_hot_low ss_cold_bcs ff_hot_wcs"
 OUT=build/crossings
 

@@ -127,11 +127,12 @@ in `signoff/pending`.
 Two commands do all the set-up on a fresh machine:
 
     make sim-tt    # simulate the whole filter at tt with a 10 kHz full-scale tone; prints gain and THD
-    make test      # unit tests, then signoff run signoff/ota.toml and signoff/cullalias.toml
+    make test      # unit tests, then signoff run of the OTA, tgate, nswitch and the whole filter
 
-`make layout` draws the OTA into build/gds/ota.gds, `make extract` extracts it with its fingers
-merged (build/extracted/ota_merged.spice, which both configurations simulate), and
-`make doc/ota_layout.png` redraws the committed picture of the layout. `make crossings` runs
+`make layout` draws the OTA, tgate and nswitch into build/gds, `make extract` extracts them with
+their fingers merged (build/extracted/NAME_merged.spice, which each block's own configuration and
+the whole filter's simulate), and `make doc/NAME_layout.png` redraws the committed picture of a
+layout. `make crossings` runs
 each block's shortest bench at the crossing corners, outside CI. `make flow` takes the sequencer
 through the kit's stock OpenROAD flow into build/flow. `make records` writes the model's long
 records (doc/records: the fine response, and THD against level), and `make plots` redraws the
@@ -150,11 +151,11 @@ with rtl/sequencer.sv and the kit's sg13g2_stdcell.v and sg13g2_udp.v, for the c
 | rtl/sequencer.sv | wake-up sequencer |
 | model/ | the filter's real-number model and an example chip-level testbench |
 | flow/ | the sequencer's place-and-route script on the kit's stock OpenROAD flow, its configuration and constraints |
-| layout/ota.tcl | the OTA's layout, drawn with the kit's Magic device generators (`make layout`) |
+| layout/ | the layouts of the OTA, tgate and nswitch, drawn with the kit's Magic device generators (`make layout`), and the placement procedures that they share |
 | scripts/ | ladder design script, gate netlist and logic view writers, the EXTBlock and finger-merging steps of the layout, the layout picture, the model's long records and the datasheet's curves |
 | sim/ | the patch that adds Newton limiting to a copy of the kit's PSP103 (`make psp103`) |
 | crossings/ | the crossing-corner runs outside CI (`make crossings`, results in doc/crossings.md) |
 | benches/ | ngspice decks, the tone and overload measurements, the noise estimate, the matched-net capacitance of the extracted OTA, the runner of the stand-in benches with the limited PSP103, the model bench, and the sequencer's self-checking testbench and reset test |
-| signoff/ | sign-off configurations of the filter (cullalias.toml) and of the drawn OTA (ota.toml), the locked limits and the pending list |
+| signoff/ | sign-off configurations of the filter (cullalias.toml) and of the drawn blocks (ota.toml, tgate.toml, nswitch.toml), the locked limits and the pending list |
 | tests/ | unit tests of the measurement code and the build steps; tests/cases holds the test inputs written here (among them the reduced case of the clock-edge stop), tests/faults the planted faults |
-| doc/ | datasheet with its curves (plots/, made by `make plots`) and the model's records (records/, made by `make records`), design review table, the OTA's figures and layout picture (ota_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |
+| doc/ | datasheet with its curves (plots/, made by `make plots`) and the model's records (records/, made by `make records`), design review table, the OTA's figures, the layout pictures of the OTA, tgate and nswitch (NAME_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |

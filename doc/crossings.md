@@ -18,7 +18,7 @@ the passives against the transistors.
 
 The configuration is crossings/crossings.toml. It includes signoff/cullalias.toml and adds the
 four corners, so every bench, option and row is that of CI. `make crossings` runs ota_op,
-ota_ac, stability, bias_op, clkgen and tgate once at each crossing with `signoff sim`, one
+ota_ac, stability, bias_op, clkgen, tgate and nswitch once at each crossing with `signoff sim`, one
 simulation at a time, and keeps the logs and figures in build/crossings. The whole-circuit decks
 are not run at the crossings.
 
@@ -100,6 +100,10 @@ draw 112 nA asleep at ff_hot_wcs and 104 nA at ff_hot_low, against their 200 nA.
 
 The switch bench has no resistor or capacitor, so ss_cold_typ and ss_cold_bcs give the figures of
 ss_cold. tgate.spice and nswitch.spice were left as they are.
+
+ron_nsw_ohm came from the old switch bench, at 0.3 V alone. The nswitch now has a bench of its own
+(benches/nswitch.sp, ron_max_ohm from 0.1 V below vicm to 0.2 V above it), which has not been run
+at the crossings yet.
 
 ## Open
 
