@@ -58,7 +58,7 @@ rdc_p dc_p vg_p 1e7
 rdc_n dc_n vg_n 1e7
 
 * ADC LOAD
-* 1 pF a side, reset to vdd/2 and then switched onto the outputs, as the chip's ADC samples the
+* 1 pF a side, reset to vdd/2 and then switched onto the outputs, as the chip's ADC loads the
 * output integrator in its hold phase. The switches run on 5 ns edges.
 vadc_cm adc_cm 0 {vdd/2}
 vsample sample 0 pulse(0 0 0 5n 5n 1 2)
@@ -137,22 +137,24 @@ let vcm_out = (v(out_p) + v(out_n))/2
 let cm_swing = vecmax(abs(vcm_out - vcm_out[vecmax(before)]))
 
 * ADC KICK
-* The step moves the outputs to full scale, +-0.15 V a side, and the ADC's capacitors close onto
-* them at 1.1 us. Against INT3 in its hold phase this network has a lower ratio of feedback
+* The step moves the outputs to full scale, +-0.15 V a side. The hold phase starts at 1.1 us, as
+* clk falls, and the ADC's capacitors close onto the outputs 60 ns later, once p2d has risen, as
+* the chip's ADC does. Against INT3 in its hold phase this network has a lower ratio of feedback
 * factor to load, and its smaller load takes a larger kick, so its error bounds the output
-* integrator's. The error is read 0.98 us later, where p2d falls and the ADC samples.
-alter @vreset[pulse] = [ $vdd_level 0 1.09u 5n 5n 1 2 ]
-alter @vreset_b[pulse] = [ 0 $vdd_level 1.09u 5n 5n 1 2 ]
-alter @vsample[pulse] = [ 0 $vdd_level 1.1u 5n 5n 1 2 ]
-alter @vsample_b[pulse] = [ $vdd_level 0 1.1u 5n 5n 1 2 ]
+* integrator's. The error is read at 2.0 us, on the rising clk edge where the ADC samples at 55 %
+* duty, the shortest hold phase.
+alter @vreset[pulse] = [ $vdd_level 0 1.145u 5n 5n 1 2 ]
+alter @vreset_b[pulse] = [ 0 $vdd_level 1.145u 5n 5n 1 2 ]
+alter @vsample[pulse] = [ 0 $vdd_level 1.16u 5n 5n 1 2 ]
+alter @vsample_b[pulse] = [ $vdd_level 0 1.16u 5n 5n 1 2 ]
 tran 0.5n 2.2u
 let vod = v(out_p) - v(out_n)
 let points = length(vod)
 let index = vector(points)
-let before = (time lt 1.1u)*index
+let before = (time lt 1.16u)*index
 let v_held = vod[vecmax(before)]
-let kick = vecmax(abs(vod - v_held)*(time gt 1.1u))
-let at_sample = vecmax((time lt 2.08u)*index)
+let kick = vecmax(abs(vod - v_held)*(time gt 1.16u))
+let at_sample = vecmax((time lt 2.0u)*index)
 let kick_error = abs(vod[at_sample] - v_held)
 alter @vreset[pulse] = [ $vdd_level $vdd_level 0 5n 5n 1 2 ]
 alter @vreset_b[pulse] = [ 0 0 0 5n 5n 1 2 ]

@@ -71,8 +71,9 @@ set nmos = ( xcasc_diode xbias_diode xload_p xload_n xsink_p xsink_n xcasc_n_p x
 * The sleep switch and its inverter work in triode by design. So do the class-AB devices behind
 * the rectifiers, which sit off in the dead zone at rest, and the rectifier copies, which
 * leave saturation there. Vdsat is the PSP model's own vdss, which needs the schematic netlist
-* for the device names.
-foreach target -0.3 -0.2 -0.1 0 0.1 0.2 0.3
+* for the device names. The output integrator peaks at 0.17 V a side in the filter, so the swing
+* reaches 0.34 V differential.
+foreach target -0.34 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.34
   alter vset dc = $target
   op
   let point_margin = 1000

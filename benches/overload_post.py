@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Recovery of the filter from an overload, from its sampled differential output."""
+"""Recovery of the filter from an overload, from the samples that the ADC holds."""
 
 import argparse
 import math
@@ -9,10 +9,10 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tone_post import MeasurementError, harmonics, read_wrdata, sample, thd_db, valid_instants  # noqa: E402
+from tone_post import MeasurementError, clock_instants, harmonics, held, read_wrdata, sample, thd_db  # noqa: E402
 import design_ladder  # noqa: E402  (tone_post puts scripts/ on the path)
 
-COLUMNS = ["time", "input", "v(outp)", "v(outn)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.i2p)",
+COLUMNS = ["time", "input", "v(adc_tp)", "v(adc_tn)", "v(outp)", "v(outn)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.i2p)",
            "v(xdut.i2n)", "v(xdut.vocm)", "v(xdut.int_rst)"]
 
 
@@ -115,7 +115,7 @@ def release_time(time, reset):
     return float(np.interp(high / 2, [reset[k + 1], reset[k]], [time[k + 1], time[k]]))
 
 
-def measure(data, frequency, amplitude, overload_end, clock, valid, sample_at,
+def measure(data, frequency, amplitude, overload_end, clock, sampled, held_offset, sample_at,
             thd_limit=-60.0, gain_limit=0.5, hold=5, ladder=None):
     ladder = ladder or Ladder()
     per_period = 1.0 / (frequency * clock)
@@ -124,16 +124,17 @@ def measure(data, frequency, amplitude, overload_end, clock, valid, sample_at,
     per_period = int(round(per_period))
 
     # SAMPLES
-    # Each valid output sample carries the input sampled one period earlier, when the input
-    # branch opens at the rising clk edge.
+    # The ADC samples the output on each rising clk edge and holds it until it is read. Each
+    # output sample carries the input sampled one period earlier, when the input branch opens at
+    # the rising clk edge. The integrators' own nodes are read at the ADC's sampling instants.
     time = data["time"]
     release = release_time(time, data["v(xdut.int_rst)"])
-    count = int(math.floor((time[-1] - valid) / clock)) + 1
-    instants = valid_instants(0.0, clock, valid, count)
-    instants = instants[instants - clock + (sample_at - valid) >= time[0]]
-    input_instants = instants - clock + (sample_at - valid)
+    count = int(math.floor((time[-1] - held_offset - 0.2e-6) / clock)) + 1
+    instants = clock_instants(0.0, clock, sampled, count)
+    instants = instants[instants - clock + (sample_at - sampled) >= time[0]]
+    input_instants = instants - clock + (sample_at - sampled)
     inputs = sample(time, data["input"], input_instants)
-    output = sample(time, data["v(outp)"] - data["v(outn)"], instants)
+    output = held(data, instants + (held_offset - sampled), 0.2e-6, 1e-4 * amplitude)
 
     first = int(np.searchsorted(instants, release))
     after = int(np.searchsorted(input_instants, overload_end))
@@ -219,7 +220,7 @@ def measure(data, frequency, amplitude, overload_end, clock, valid, sample_at,
 
 # RECOVERY BOUND
 
-def recovery_bound(frequency, amplitude, overload, overload_end, release, clock, valid,
+def recovery_bound(frequency, amplitude, overload, overload_end, release, clock, sampled,
                    sample_at, limit, thd_limit=-60.0, ladder=None):
     """Recovery time, in us, of the ideal ladder whose states are clipped at limit in the overload.
 
@@ -228,8 +229,8 @@ def recovery_bound(frequency, amplitude, overload, overload_end, release, clock,
     as the measurement.
     """
     ladder = ladder or Ladder()
-    instants = valid_instants(0.0, clock, valid, int((overload_end + 300e-6) / clock))
-    input_instants = instants - clock + (sample_at - valid)
+    instants = clock_instants(0.0, clock, sampled, int((overload_end + 300e-6) / clock))
+    input_instants = instants - clock + (sample_at - sampled)
     instants, input_instants = instants[input_instants >= 0], input_instants[input_instants >= 0]
     scale = np.where(input_instants < overload_end, overload, 1.0)
     inputs = scale * amplitude * np.sin(2 * math.pi * frequency * input_instants)
@@ -251,8 +252,10 @@ def main(argv=None):
     parser.add_argument("--amplitude", type=float, default=0.3,
                         help="differential input peak after the overload, V")
     parser.add_argument("--clock", type=float, default=2e-6, help="clock period, s")
-    parser.add_argument("--valid", type=float, default=0.98e-6,
-                        help="valid instant within each clock period, s")
+    parser.add_argument("--sampled", type=float, default=1.0e-6,
+                        help="instant within each clock period where the ADC samples, the rising clk edge, s")
+    parser.add_argument("--held", type=float, default=1.5e-6,
+                        help="instant within each clock period where the ADC's sample is read, s")
     parser.add_argument("--sample", type=float, default=1.0e-6,
                         help="input sampling instant within each clock period, s")
     parser.add_argument("--thd-limit", type=float, default=-60.0)
@@ -267,7 +270,7 @@ def main(argv=None):
 
     if args.bound is not None:
         bound = recovery_bound(args.frequency, args.amplitude, args.overload, args.overload_end,
-                               args.release, args.clock, args.valid, args.sample, args.bound,
+                               args.release, args.clock, args.sampled, args.sample, args.bound,
                                args.thd_limit)
         print(f"recovery_bound_us = {bound:.6g}")
         return 0
@@ -275,7 +278,7 @@ def main(argv=None):
     try:
         data = read_wrdata(args.data, COLUMNS)
         figures = measure(data, args.frequency, args.amplitude, args.overload_end, args.clock,
-                          args.valid, args.sample, args.thd_limit, args.gain_limit)
+                          args.sampled, args.held, args.sample, args.thd_limit, args.gain_limit)
     except MeasurementError as error:
         print(f"overload_post: {error}", file=sys.stderr)
         return 1

@@ -141,9 +141,37 @@ foreach source vcm vcm_a1 vcm_a2 vcm_a3 vcm_b1 vcm_b2 vcm_b3
 end
 alter vic dc = $&vicm_value
 alter ven dc = $&vdd_value
+set vocm_level = "$&vocm_value"
+
 
 save v1p_a i2p_a o3p_a v1p_b i2p_b o3p_b v1n_a i2n_a o3n_a v1n_b i2n_b o3n_b
 + i(v.xa1.vtestp) i(v.xa2.vtestp) i(v.xa3.vtestp) i(v.xb1.vtestp) i(v.xb2.vtestp) i(v.xb3.vtestp)
+
+* OPERATING POINT
+* Every AC analysis starts from this point, so each OTA's output common mode and output branch
+* current are printed beside the ota_op bench's cm_offset_mv and ibranch_ua.
+op
+let cm_a1 = abs((v(v1p_a) + v(v1n_a))/2 - $vocm_level)*1000
+let cm_a2 = abs((v(i2p_a) + v(i2n_a))/2 - $vocm_level)*1000
+let cm_a3 = abs((v(o3p_a) + v(o3n_a))/2 - $vocm_level)*1000
+let cm_b1 = abs((v(v1p_b) + v(v1n_b))/2 - $vocm_level)*1000
+let cm_b2 = abs((v(i2p_b) + v(i2n_b))/2 - $vocm_level)*1000
+let cm_b3 = abs((v(o3p_b) + v(o3n_b))/2 - $vocm_level)*1000
+compose cm_list values $&cm_a1 $&cm_a2 $&cm_a3 $&cm_b1 $&cm_b2 $&cm_b3
+let op_cm_max_mv = vecmax(cm_list)
+let ib_a1 = abs(@n.xa1.xota.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
+let ib_a2 = abs(@n.xa2.xota.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
+let ib_a3 = abs(@n.xa3.xota.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
+let ib_b1 = abs(@n.xb1.xota.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
+let ib_b2 = abs(@n.xb2.xota.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
+let ib_b3 = abs(@n.xb3.xota.xcasc_p_p.nsg13_lv_pmos[ids])*1e6
+compose ibranch_list values $&ib_a1 $&ib_a2 $&ib_a3 $&ib_b1 $&ib_b2 $&ib_b3
+let op_ibranch_min_ua = vecmin(ibranch_list)
+let op_ibranch_max_ua = vecmax(ibranch_list)
+echo "op_cm_max_mv = $&op_cm_max_mv"
+echo "op_ibranch_min_ua = $&op_ibranch_min_ua"
+echo "op_ibranch_max_ua = $&op_ibranch_max_ua"
+
 set outputs = ( v1 i2 o3 )
 set labels = ( int1_int int1_hold int2_hold int2_int int3_int int3_hold )
 set modes = ( dm cm )

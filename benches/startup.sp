@@ -9,7 +9,9 @@
 ven en_src 0 pwl(0 0 5u 0 5.005u {vdd})
 ren en_src en 200
 
-.save v(en) v(xdut.xbias.vcn)
+.save v(en) v(xdut.xbias.vcn) v(xdut.vocm) v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(outp) v(outn)
+.save @n.xdut.xint1.xota.xcasc_p_p.nsg13_lv_pmos[ids] @n.xdut.xint2.xota.xcasc_p_p.nsg13_lv_pmos[ids]
+.save @n.xdut.xint3.xota.xcasc_p_p.nsg13_lv_pmos[ids]
 .control
 tran 0.2u 16u 0 0.1u
 meas tran t_en when v(en)=0.55 rise=1
@@ -23,5 +25,25 @@ else
   echo "startup: the reference did not leave its zero-current state"
 end
 echo "start_us = $&start_us"
+
+* OPERATING POINT AT THE END
+* The OTAs have run in reset since en rose, so their output common modes and output branch
+* currents are printed beside the ota_op bench's cm_offset_mv and ibranch_ua.
+let last = length(time) - 1
+let vocm_end = v(xdut.vocm)[last]
+let cm1 = abs((v(xdut.v1p)[last] + v(xdut.v1n)[last])/2 - vocm_end)*1000
+let cm2 = abs((v(xdut.i2p)[last] + v(xdut.i2n)[last])/2 - vocm_end)*1000
+let cm3 = abs((v(outp)[last] + v(outn)[last])/2 - vocm_end)*1000
+compose cm_list values $&cm1 $&cm2 $&cm3
+let op_cm_max_mv = vecmax(cm_list)
+let ib1 = abs(@n.xdut.xint1.xota.xcasc_p_p.nsg13_lv_pmos[ids][last])*1e6
+let ib2 = abs(@n.xdut.xint2.xota.xcasc_p_p.nsg13_lv_pmos[ids][last])*1e6
+let ib3 = abs(@n.xdut.xint3.xota.xcasc_p_p.nsg13_lv_pmos[ids][last])*1e6
+compose ibranch_list values $&ib1 $&ib2 $&ib3
+let op_ibranch_min_ua = vecmin(ibranch_list)
+let op_ibranch_max_ua = vecmax(ibranch_list)
+echo "op_cm_max_mv = $&op_cm_max_mv"
+echo "op_ibranch_min_ua = $&op_ibranch_min_ua"
+echo "op_ibranch_max_ua = $&op_ibranch_max_ua"
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gain, distortion and supply current of a tone deck, from its sampled differential output."""
+"""Gain, distortion and supply current of a tone deck, from the samples that the ADC holds."""
 
 import argparse
 import math
@@ -38,9 +38,9 @@ def read_wrdata(path, columns):
     return {name: table[:, header.index(name)] for name in columns}
 
 
-def valid_instants(start, clock_period, valid_offset, count):
-    first = math.ceil((start - valid_offset) / clock_period - 1e-9)
-    return valid_offset + clock_period * (first + np.arange(count))
+def clock_instants(start, clock_period, offset, count):
+    first = math.ceil((start - offset) / clock_period - 1e-9)
+    return offset + clock_period * (first + np.arange(count))
 
 
 def sample(time, values, instants):
@@ -49,6 +49,19 @@ def sample(time, values, instants):
             f"capture {instants[0]:.4g} s to {instants[-1]:.4g} s is outside the run "
             f"({time[0]:.4g} s to {time[-1]:.4g} s)")
     return np.interp(instants, time, values)
+
+
+def held(data, instants, check, tolerance):
+    """The ADC's differential sample held at each instant, checked to stay put until instant + check."""
+    time = data["time"]
+    plates = data["v(adc_tn)"] - data["v(adc_tp)"]
+    values = sample(time, plates, instants)
+    later = sample(time, plates, instants + check)
+    drift = float(np.max(np.abs(later - values)))
+    if drift > tolerance:
+        raise MeasurementError(f"the ADC's sample moves by {drift:.3g} V while it should hold, "
+                               "so the read instant is not in its hold phase")
+    return values
 
 
 def harmonics(period_samples):
@@ -81,14 +94,13 @@ def average(time, values, start, stop):
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
 
 
-def measure(data, frequency, amplitude, periods, start, clock_period, valid_offset):
+def measure(data, frequency, amplitude, periods, start, clock_period, held_offset, check=0.2e-6):
     samples_per_period = 1.0 / (frequency * clock_period)
     if abs(samples_per_period - round(samples_per_period)) > 1e-6:
         raise MeasurementError(f"{frequency} Hz is not coherent with the {clock_period} s clock")
     per_period = int(round(samples_per_period))
-    instants = valid_instants(start, clock_period, valid_offset, per_period * periods)
-    differential = data["v(outp)"] - data["v(outn)"]
-    output = sample(data["time"], differential, instants).reshape(periods, per_period)
+    instants = clock_instants(start, clock_period, held_offset, per_period * periods)
+    output = held(data, instants, check, 1e-4 * amplitude).reshape(periods, per_period)
 
     last = harmonics(output[-1])
     previous = harmonics(output[-2]) if periods > 1 else None
@@ -113,21 +125,22 @@ def main(argv=None):
     parser.add_argument("--amplitude", type=float, default=0.3, help="differential input peak, V")
     parser.add_argument("--start", type=float, default=200e-6, help="capture start, s")
     parser.add_argument("--clock", type=float, default=2e-6, help="clock period, s")
-    parser.add_argument("--valid", type=float, default=0.98e-6,
-                        help="valid instant within each clock period, s")
+    parser.add_argument("--held", type=float, default=1.5e-6,
+                        help="instant within each clock period where the ADC's sample is read, "
+                             "0.5 us after the rising clk edge on which it was taken, s")
     parser.add_argument("--settled-db", type=float, default=-90.0,
                         help="largest change between the captured periods")
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tone.dat"))
     args = parser.parse_args(argv)
 
     try:
-        data = read_wrdata(args.data, ["time", "v(outp)", "v(outn)"])
+        data = read_wrdata(args.data, ["time", "v(adc_tp)", "v(adc_tn)"])
         try:
             data.update(read_wrdata(args.data, ["i(vdd)"]))
         except MeasurementError:
             pass
         figures = measure(data, args.frequency, args.amplitude, args.periods, args.start,
-                          args.clock, args.valid)
+                          args.clock, args.held)
         from design_ladder import prototype_response
         ideal = 20 * math.log10(abs(prototype_response(args.frequency)[0]))
     except MeasurementError as error:

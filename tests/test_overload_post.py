@@ -14,7 +14,8 @@ AMPLITUDE = 0.3
 END = 75e-6
 RELEASE = 17.003e-6
 CLOCK = 2e-6
-VALID = 0.98e-6
+SAMPLED = 1.0e-6
+HELD = 1.5e-6
 SAMPLE = 1.0e-6
 STOP = 205e-6
 VOCM = 0.6
@@ -26,15 +27,18 @@ def ladder():
 
 
 def write_run(path, ladder, limit=None, scale=1.0, gain_db=0.0, overload=2.0, release=RELEASE,
-              stop=STOP, cm_shift=(0.0, 0.0, 0.0), offset=0.0, columns=overload_post.COLUMNS):
-    """A run of the ideal ladder, clipped at limit in the overload, held between valid instants.
+              stop=STOP, cm_shift=(0.0, 0.0, 0.0), offset=0.0, held_scale=1.0,
+              columns=overload_post.COLUMNS):
+    """A run of the ideal ladder, clipped at limit in the overload, held around each rising clk
+    edge, with the ADC's top plates holding the output from each edge to the next.
 
     gain_db adds a steady tone to the output from the release on, which moves the gain of the
-    full-scale tone by that much and leaves the ladder's transients alone.
+    full-scale tone by that much and leaves the ladder's transients alone. held_scale scales what
+    the ADC holds against the output itself.
     """
     time = np.arange(0, stop + 1e-12, 20e-9)
-    instants = VALID + CLOCK * np.arange(int((stop - VALID) / CLOCK) + 1)
-    input_instants = instants - CLOCK + (SAMPLE - VALID)
+    instants = SAMPLED + CLOCK * np.arange(int((stop - SAMPLED) / CLOCK) + 1)
+    input_instants = instants - CLOCK + (SAMPLE - SAMPLED)
     gain = np.where(input_instants < END, overload, 1.0)
     inputs = gain * AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * input_instants)
     first = int(np.searchsorted(instants, release))
@@ -44,10 +48,13 @@ def write_run(path, ladder, limit=None, scale=1.0, gain_db=0.0, overload=2.0, re
     tone = np.imag(extra * np.exp(2j * math.pi * FREQUENCY * input_instants))
     states[:, 2] += (offset + tone) * (instants >= release)
     held = states[np.minimum(np.searchsorted(instants + CLOCK / 2, time), len(instants) - 1)]
+    edge = np.maximum(np.searchsorted(instants, time, side="right") - 1, 0)
+    adc = held_scale * states[edge, 2] * (time >= instants[0])
 
     signal = np.where(time < END, overload, 1.0) * AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * time)
     table = {"time": time, "input": signal, "v(xdut.vocm)": np.full_like(time, VOCM),
-             "v(xdut.int_rst)": np.where(time < release, 1.2, 0.0)}
+             "v(xdut.int_rst)": np.where(time < release, 1.2, 0.0),
+             "v(adc_tp)": 0.3 - adc / 2, "v(adc_tn)": 0.3 + adc / 2}
     for index, (plus, minus) in enumerate((("v(xdut.v1p)", "v(xdut.v1n)"),
                                            ("v(xdut.i2p)", "v(xdut.i2n)"),
                                            ("v(outp)", "v(outn)"))):
@@ -63,7 +70,7 @@ def write_run(path, ladder, limit=None, scale=1.0, gain_db=0.0, overload=2.0, re
 
 def measure(path, ladder):
     data = overload_post.read_wrdata(str(path), overload_post.COLUMNS)
-    return overload_post.measure(data, FREQUENCY, AMPLITUDE, END, CLOCK, VALID, SAMPLE,
+    return overload_post.measure(data, FREQUENCY, AMPLITUDE, END, CLOCK, SAMPLED, HELD, SAMPLE,
                                  ladder=ladder)
 
 
@@ -78,17 +85,17 @@ def test_ladder_matches_the_charge_equations_in_steady_state(ladder):
 def test_ideal_circuit_recovers_at_the_first_sample(tmp_path, ladder):
     figures = measure(write_run(tmp_path / "overload.dat", ladder), ladder)
     assert figures["recovered"]
-    assert figures["recovery_us"] == pytest.approx(1.98, abs=1e-6)
+    assert figures["recovery_us"] == pytest.approx(2.0, abs=1e-6)
     assert figures["gain_error_db"] == pytest.approx(0.1 - 0.0212, abs=2e-3)
     assert abs(figures["phase_error_deg"]) < 1e-6
     assert figures["thd_db"] < -150
     assert figures["v3_ideal_peak_v"] == pytest.approx(figures["v3_peak_v"], rel=1e-9)
 
 
-@pytest.mark.parametrize("limit, expected", [(0.3, 115.98), (0.45, 109.98)])
+@pytest.mark.parametrize("limit, expected", [(0.3, 116.0), (0.45, 110.0)])
 def test_clipped_ladder_recovers_at_its_bound(tmp_path, ladder, limit, expected):
     figures = measure(write_run(tmp_path / "overload.dat", ladder, limit=limit), ladder)
-    bound = overload_post.recovery_bound(FREQUENCY, AMPLITUDE, 2.0, END, RELEASE, CLOCK, VALID,
+    bound = overload_post.recovery_bound(FREQUENCY, AMPLITUDE, 2.0, END, RELEASE, CLOCK, SAMPLED,
                                          SAMPLE, limit, ladder=ladder)
     assert bound == pytest.approx(expected, abs=1e-6)
     assert figures["recovery_us"] == pytest.approx(bound, abs=2.01)
@@ -99,12 +106,12 @@ def test_clipped_ladder_recovers_at_its_bound(tmp_path, ladder, limit, expected)
 def test_gain_error_is_not_distortion(tmp_path, ladder):
     figures = measure(write_run(tmp_path / "overload.dat", ladder, gain_db=0.3), ladder)
     assert figures["gain_db"] == pytest.approx(0.3 - 0.0212, abs=2e-3)
-    assert figures["recovery_us"] == pytest.approx(1.98, abs=1e-6)
+    assert figures["recovery_us"] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_offset_is_not_distortion(tmp_path, ladder):
     figures = measure(write_run(tmp_path / "overload.dat", ladder, offset=5e-3), ladder)
-    assert figures["recovery_us"] == pytest.approx(1.98, abs=1e-6)
+    assert figures["recovery_us"] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_gain_outside_its_limit_never_recovers(tmp_path, ladder):
@@ -169,7 +176,7 @@ def test_main_fails_on_missing_data(tmp_path, capsys):
 
 def test_main_fails_on_garbled_data(tmp_path, capsys):
     path = tmp_path / "overload.dat"
-    path.write_text(" ".join(overload_post.COLUMNS) + "\n" + "0 " * 9 + "0\n" + "1e-9 " + "nan? " * 9 + "\n")
+    path.write_text(" ".join(overload_post.COLUMNS) + "\n" + "0 " * 11 + "0\n" + "1e-9 " + "nan? " * 11 + "\n")
     arguments = ["--frequency", "20e3", "--overload-end", "75e-6", "--data", str(path)]
     assert overload_post.main(arguments) == 1
     assert "not a number" in capsys.readouterr().err
@@ -181,3 +188,16 @@ def test_main_prints_figures_and_fails_when_not_recovered(tmp_path, ladder, caps
     captured = capsys.readouterr()
     assert "gain_error_db = " in captured.out and "recovery_us" not in captured.out
     assert "not back within" in captured.err
+
+
+def test_figures_are_those_of_the_held_sample(tmp_path, ladder):
+    figures = measure(write_run(tmp_path / "overload.dat", ladder, held_scale=10 ** (-0.3 / 20)), ladder)
+    assert figures["gain_db"] == pytest.approx(-0.3 - 0.0212, abs=2e-3)
+    assert figures["v3_peak_v"] > 0.5
+
+
+def test_run_without_the_adc_nodes_fails(tmp_path, capsys):
+    columns = [name for name in overload_post.COLUMNS if name not in ("v(adc_tp)", "v(adc_tn)")]
+    path = write_run(tmp_path / "overload.dat", overload_post.Ladder(), columns=columns, stop=20e-6)
+    assert overload_post.main(["--frequency", "20e3", "--overload-end", "75e-6", "--data", str(path)]) == 1
+    assert "adc_t" in capsys.readouterr().err

@@ -15,7 +15,8 @@
 * the flops' stack nodes floating, where the kit's PSP103 takes Newton steps that diverge.
 vdd vdd 0 {vdd}
 * The chip's clock line: 5 ns edges behind 200 ohm, with the wire's 0.5 pF.
-vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n 995n 2u)
+.param duty=0.5
+vclk clk_src 0 pulse(0 {vdd} 1u 5n 5n {2u*duty - 5n} 2u)
 rclk clk_src clk 200
 xcclk clk 0 cparasitic c=0.5p
 xcen en 0 cparasitic c=0.2p
@@ -28,14 +29,38 @@ rinn inn_src inn 1k
 
 xdut inp inn outp outn clk en ready vdd 0 cullalias
 
-* ADC LOAD
-* 1 pF a side, connected on the output integrator's hold phase and reset to vdd/2 on the other,
-* as a charge-redistribution ADC would load the output. Its switches run on the macro's own
-* phases, which is how the chip's ADC is clocked.
-vcm adc_cm 0 {vdd/2}
-xadc_sp outp adcp xdut.p2d xdut.p2db vdd 0 tgate
-xadc_sn outn adcn xdut.p2d xdut.p2db vdd 0 tgate
-xadc_rp adcp adc_cm xdut.p1d xdut.p1db vdd 0 tgate
-xadc_rn adcn adc_cm xdut.p1d xdut.p1db vdd 0 tgate
-xadc_cp adcp 0 cap_cmim w=25.8u l=25.8u
-xadc_cn adcn 0 cap_cmim w=25.8u l=25.8u
+* CHIP'S ADC
+* A bottom-plate sampler of 1 pF a side on a supply of its own, so that it counts in neither the
+* active nor the sleep current. It connects 60 ns after clk falls, once p2d has risen, and samples
+* on the rising clk edge: the top plates open with the edge and the bottom plates 5 ns later.
+* The bottom plates then go to vdd/2, as a charge-redistribution converter's would, and the top
+* plates hold v(adc_tn) - v(adc_tp), the differential output at the edge, until the next
+* connection. The phases are timed from the clock source's own edges, with the same 5 ns edges
+* behind 200 ohm. The top plates' 1 fF of junction and node shunt scales the held value by
+* about 0.1 %.
+.param adc_connect=60n
+vdda vdda 0 {vdd}
+vadc_ref adc_ref 0 {vdd/4}
+vadc_cm adc_cm 0 {vdd/2}
+vadc_top top_src 0 pulse(0 {vdd} {1u + 2u*duty + adc_connect} 5n 5n {2u*(1 - duty) - adc_connect - 5n} 2u)
+vadc_bottom bottom_src 0 pulse(0 {vdd} {1u + 2u*duty + adc_connect} 5n 5n {2u*(1 - duty) - adc_connect} 2u)
+vadc_bottom_b bottom_b_src 0 pulse({vdd} 0 {1u + 2u*duty + adc_connect} 5n 5n {2u*(1 - duty) - adc_connect} 2u)
+vadc_hold hold_src 0 pulse(0 {vdd} 1.015u 5n 5n {2u*duty + adc_connect - 30n} 2u)
+vadc_hold_b hold_b_src 0 pulse({vdd} 0 1.015u 5n 5n {2u*duty + adc_connect - 30n} 2u)
+radc_top top_src adc_top_g 200
+radc_bottom bottom_src adc_bottom_g 200
+radc_bottom_b bottom_b_src adc_bottom_gb 200
+radc_hold hold_src adc_hold_g 200
+radc_hold_b hold_b_src adc_hold_gb 200
+xadc_tsp adc_tp adc_top_g adc_ref 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xadc_tsn adc_tn adc_top_g adc_ref 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xadc_cp adc_bp adc_tp cap_cmim w=25.8u l=25.8u
+xadc_cn adc_bn adc_tn cap_cmim w=25.8u l=25.8u
+xadc_bnp outp adc_bottom_g adc_bp 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadc_bpp outp adc_bottom_gb adc_bp vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadc_bnn outn adc_bottom_g adc_bn 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadc_bpn outn adc_bottom_gb adc_bn vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadc_hnp adc_bp adc_hold_g adc_cm 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadc_hpp adc_bp adc_hold_gb adc_cm vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xadc_hnn adc_bn adc_hold_g adc_cm 0 sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xadc_hpn adc_bn adc_hold_gb adc_cm vdda sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
