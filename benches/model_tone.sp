@@ -5,12 +5,12 @@
 ven en_src 0 pwl(0 0 6u 0 6.005u {vdd})
 ren en_src en 200
 
-.save v(adc_tp) v(adc_tn)
+.save v(adc_bp) v(adc_tp) v(adc_bn) v(adc_tn)
 .control
 set xtrtol=7
 tran 1u 232u 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(adc_tp) v(adc_tn)
+wrdata tone.dat v(adc_bp) v(adc_tp) v(adc_bn) v(adc_tn)
 .endc
 .end

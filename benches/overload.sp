@@ -17,7 +17,7 @@ bextra_n extra_n 0 v = -v(extra_p)
 gextra_p 0 inp extra_p 0 1m
 gextra_n 0 inn extra_n 0 1m
 
-.save v(adc_tp) v(adc_tn) v(outp) v(outn) v(inp_src) v(inn_src) v(extra_p) v(extra_n)
+.save v(adc_bp) v(adc_tp) v(adc_bn) v(adc_tn) v(outp) v(outn) v(inp_src) v(inn_src) v(extra_p) v(extra_n)
 .save v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(xdut.vocm) v(xdut.int_rst)
 .control
 * XSPICE gates make ngspice cut trtol to 1, which would double the time of the run. The analog
@@ -27,6 +27,6 @@ tran 1u 205u 0 0.1u
 let input = v(inp_src) - v(inn_src) + v(extra_p) - v(extra_n)
 set wr_singlescale
 set wr_vecnames
-wrdata overload.dat input v(adc_tp) v(adc_tn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(xdut.vocm) v(xdut.int_rst)
+wrdata overload.dat input v(adc_bp) v(adc_tp) v(adc_bn) v(adc_tn) v(outp) v(outn) v(xdut.v1p) v(xdut.v1n) v(xdut.i2p) v(xdut.i2n) v(xdut.vocm) v(xdut.int_rst)
 .endc
 .end

@@ -12,7 +12,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from tone_post import MeasurementError, clock_instants, harmonics, held, read_wrdata, sample, thd_db  # noqa: E402
 import design_ladder  # noqa: E402  (tone_post puts scripts/ on the path)
 
-COLUMNS = ["time", "input", "v(adc_tp)", "v(adc_tn)", "v(outp)", "v(outn)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.i2p)",
+COLUMNS = ["time", "input", "v(adc_bp)", "v(adc_tp)", "v(adc_bn)", "v(adc_tn)", "v(outp)", "v(outn)", "v(xdut.v1p)", "v(xdut.v1n)", "v(xdut.i2p)",
            "v(xdut.i2n)", "v(xdut.vocm)", "v(xdut.int_rst)"]
 
 
@@ -254,7 +254,7 @@ def main(argv=None):
     parser.add_argument("--clock", type=float, default=2e-6, help="clock period, s")
     parser.add_argument("--sampled", type=float, default=1.0e-6,
                         help="instant within each clock period where the ADC samples, the rising clk edge, s")
-    parser.add_argument("--held", type=float, default=1.5e-6,
+    parser.add_argument("--held", type=float, default=1.3e-6,
                         help="instant within each clock period where the ADC's sample is read, s")
     parser.add_argument("--sample", type=float, default=1.0e-6,
                         help="input sampling instant within each clock period, s")

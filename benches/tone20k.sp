@@ -10,7 +10,7 @@
 ven en_src 0 pwl(0 0 6u 0 6.005u {vdd})
 ren en_src en 200
 
-.save v(adc_tp) v(adc_tn) i(vdd)
+.save v(adc_bp) v(adc_tp) v(adc_bn) v(adc_tn) i(vdd)
 .control
 * XSPICE gates make ngspice cut trtol to 1, which would double the time of the run. The analog
 * blocks keep the usual 7.
@@ -18,6 +18,6 @@ set xtrtol=7
 tran 1u 300u 0 0.1u
 set wr_singlescale
 set wr_vecnames
-wrdata tone.dat v(adc_tp) v(adc_tn) i(vdd)
+wrdata tone.dat v(adc_bp) v(adc_tp) v(adc_bn) v(adc_tn) i(vdd)
 .endc
 .end

@@ -11,6 +11,9 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 
 
+ADC = ["time", "v(adc_bp)", "v(adc_tp)", "v(adc_bn)", "v(adc_tn)"]
+
+
 class MeasurementError(Exception):
     pass
 
@@ -54,7 +57,7 @@ def sample(time, values, instants):
 def held(data, instants, check, tolerance):
     """The ADC's differential sample held at each instant, checked to stay put until instant + check."""
     time = data["time"]
-    plates = data["v(adc_tn)"] - data["v(adc_tp)"]
+    plates = data["v(adc_bp)"] - data["v(adc_tp)"] - data["v(adc_bn)"] + data["v(adc_tn)"]
     values = sample(time, plates, instants)
     later = sample(time, plates, instants + check)
     drift = float(np.max(np.abs(later - values)))
@@ -125,16 +128,16 @@ def main(argv=None):
     parser.add_argument("--amplitude", type=float, default=0.3, help="differential input peak, V")
     parser.add_argument("--start", type=float, default=200e-6, help="capture start, s")
     parser.add_argument("--clock", type=float, default=2e-6, help="clock period, s")
-    parser.add_argument("--held", type=float, default=1.5e-6,
+    parser.add_argument("--held", type=float, default=1.3e-6,
                         help="instant within each clock period where the ADC's sample is read, "
-                             "0.5 us after the rising clk edge on which it was taken, s")
+                             "0.3 us after the rising clk edge on which it was taken, s")
     parser.add_argument("--settled-db", type=float, default=-90.0,
                         help="largest change between the captured periods")
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "tone.dat"))
     args = parser.parse_args(argv)
 
     try:
-        data = read_wrdata(args.data, ["time", "v(adc_tp)", "v(adc_tn)"])
+        data = read_wrdata(args.data, ADC)
         try:
             data.update(read_wrdata(args.data, ["i(vdd)"]))
         except MeasurementError:

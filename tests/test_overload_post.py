@@ -15,7 +15,7 @@ END = 75e-6
 RELEASE = 17.003e-6
 CLOCK = 2e-6
 SAMPLED = 1.0e-6
-HELD = 1.5e-6
+HELD = 1.3e-6
 SAMPLE = 1.0e-6
 STOP = 205e-6
 VOCM = 0.6
@@ -30,7 +30,7 @@ def write_run(path, ladder, limit=None, scale=1.0, gain_db=0.0, overload=2.0, re
               stop=STOP, cm_shift=(0.0, 0.0, 0.0), offset=0.0, held_scale=1.0,
               columns=overload_post.COLUMNS):
     """A run of the ideal ladder, clipped at limit in the overload, held around each rising clk
-    edge, with the ADC's top plates holding the output from each edge to the next.
+    edge, with the ADC's capacitors holding the output from each edge to the next.
 
     gain_db adds a steady tone to the output from the release on, which moves the gain of the
     full-scale tone by that much and leaves the ladder's transients alone. held_scale scales what
@@ -54,7 +54,8 @@ def write_run(path, ladder, limit=None, scale=1.0, gain_db=0.0, overload=2.0, re
     signal = np.where(time < END, overload, 1.0) * AMPLITUDE * np.sin(2 * math.pi * FREQUENCY * time)
     table = {"time": time, "input": signal, "v(xdut.vocm)": np.full_like(time, VOCM),
              "v(xdut.int_rst)": np.where(time < release, 1.2, 0.0),
-             "v(adc_tp)": 0.3 - adc / 2, "v(adc_tn)": 0.3 + adc / 2}
+             "v(adc_bp)": 0.6 + adc / 2, "v(adc_tp)": np.full_like(time, 0.3),
+             "v(adc_bn)": 0.6 - adc / 2, "v(adc_tn)": np.full_like(time, 0.3)}
     for index, (plus, minus) in enumerate((("v(xdut.v1p)", "v(xdut.v1n)"),
                                            ("v(xdut.i2p)", "v(xdut.i2n)"),
                                            ("v(outp)", "v(outn)"))):
@@ -176,7 +177,7 @@ def test_main_fails_on_missing_data(tmp_path, capsys):
 
 def test_main_fails_on_garbled_data(tmp_path, capsys):
     path = tmp_path / "overload.dat"
-    path.write_text(" ".join(overload_post.COLUMNS) + "\n" + "0 " * 11 + "0\n" + "1e-9 " + "nan? " * 11 + "\n")
+    path.write_text(" ".join(overload_post.COLUMNS) + "\n" + "0 " * 13 + "0\n" + "1e-9 " + "nan? " * 13 + "\n")
     arguments = ["--frequency", "20e3", "--overload-end", "75e-6", "--data", str(path)]
     assert overload_post.main(arguments) == 1
     assert "not a number" in capsys.readouterr().err
@@ -197,7 +198,7 @@ def test_figures_are_those_of_the_held_sample(tmp_path, ladder):
 
 
 def test_run_without_the_adc_nodes_fails(tmp_path, capsys):
-    columns = [name for name in overload_post.COLUMNS if name not in ("v(adc_tp)", "v(adc_tn)")]
+    columns = [name for name in overload_post.COLUMNS if not name.startswith("v(adc_")]
     path = write_run(tmp_path / "overload.dat", overload_post.Ladder(), columns=columns, stop=20e-6)
     assert overload_post.main(["--frequency", "20e3", "--overload-end", "75e-6", "--data", str(path)]) == 1
-    assert "adc_t" in capsys.readouterr().err
+    assert "adc_" in capsys.readouterr().err

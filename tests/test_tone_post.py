@@ -10,13 +10,13 @@ import tone_post  # noqa: E402
 
 CLOCK = 2e-6
 SAMPLED = 1.0e-6
-HELD = 1.5e-6
-COLUMNS = ["time", "v(adc_tp)", "v(adc_tn)", "v(outp)", "v(outn)", "i(vdd)"]
+HELD = 1.3e-6
+COLUMNS = tone_post.ADC + ["v(outp)", "v(outn)", "i(vdd)"]
 
 
 def write_table(path, frequency, amplitude, second=0.0, phase=0.3, current=120e-6, drift=0.0,
                 held_scale=1.0, columns=COLUMNS):
-    """Output of a tone with the ADC's top plates holding it from each rising clk edge on.
+    """Output of a tone with the ADC's capacitors holding it from each rising clk edge on.
 
     held_scale scales what the ADC holds against the output itself.
     """
@@ -30,7 +30,8 @@ def write_table(path, frequency, amplitude, second=0.0, phase=0.3, current=120e-
     edges = SAMPLED + CLOCK * np.floor((time - SAMPLED) / CLOCK)
     held = held_scale * tone(edges)
     table = {"time": time, "v(outp)": 0.6 + tone(time) / 2, "v(outn)": 0.6 - tone(time) / 2,
-             "v(adc_tp)": 0.3 - held / 2, "v(adc_tn)": 0.3 + held / 2,
+             "v(adc_bp)": 0.6 + held / 2, "v(adc_tp)": np.full_like(time, 0.3),
+             "v(adc_bn)": 0.6 - held / 2, "v(adc_tn)": np.full_like(time, 0.3),
              "i(vdd)": -current * np.ones_like(time)}
     with open(path, "w") as handle:
         handle.write(" ".join(columns) + "\n")
@@ -40,7 +41,7 @@ def write_table(path, frequency, amplitude, second=0.0, phase=0.3, current=120e-
 
 def write_run(path, frequency, amplitude, **options):
     write_table(path, frequency, amplitude, **options)
-    return tone_post.read_wrdata(str(path), ["time", "v(adc_tp)", "v(adc_tn)", "i(vdd)"])
+    return tone_post.read_wrdata(str(path), tone_post.ADC + ["i(vdd)"])
 
 
 def test_gain_and_current_of_a_known_tone(tmp_path):
@@ -128,4 +129,4 @@ def test_run_without_the_adc_nodes_fails(tmp_path, capsys):
     path = tmp_path / "tone.dat"
     write_table(path, 10e3, 0.3, columns=["time", "v(outp)", "v(outn)", "i(vdd)"])
     assert tone_post.main(["--frequency", "10e3", "--data", str(path)]) == 1
-    assert "adc_tp" in capsys.readouterr().err
+    assert "adc_bp" in capsys.readouterr().err
