@@ -287,10 +287,10 @@ proc span {args} {
 }
 
 # RESISTORS
-# An rppd from the generator, its outline centred on X with its top at YTOP after TURN.
-proc res {name nx l x ytop turn} {
+# An rppd from the generator, W wide, its outline centred on X with its top at YTOP after TURN.
+proc res {name nx l x ytop turn {w 0.5}} {
     box 0 0 0 0
-    magic::gencell sg13g2::rppd $name w 0.5 l $l nx $nx snake [expr {$nx > 1}] guard 0 bar 0 vias 0
+    magic::gencell sg13g2::rppd $name w $w l $l nx $nx snake [expr {$nx > 1}] guard 0 bar 0 vias 0
     select cell $name
     foreach t $turn { $t }
     units internal
@@ -308,7 +308,7 @@ proc res {name nx l x ytop turn} {
         lassign [at $name R2] xc yc
         select cell $name
         edit
-        r poly [expr {$xc - 0.25}] [expr {$yc - 0.28}] [expr {$xc + 0.25}] $yc
+        r poly [expr {$xc - $w/2.0}] [expr {$yc - 0.28}] [expr {$xc + $w/2.0}] $yc
         select top cell
         edit
         select clear
