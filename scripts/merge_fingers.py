@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Merge the MOS fingers of a Magic extraction into one device each."""
+"""Merge the MOS fingers of a Magic extraction into one device each, and drop shorted dummies."""
 
 import argparse
 import re
@@ -7,6 +7,7 @@ import sys
 from decimal import Decimal
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SWAPPED = {"w": "w", "as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 UNITS = {"w": "u", "as": "p", "ad": "p", "ps": "u", "pd": "u"}
@@ -124,6 +125,9 @@ def merge(text, source):
         names = split_fields(fields)[0] if word.startswith("x") else []
         if word.startswith("x") and len(names) < 2:
             raise ParseError(number, line, "instance with no model")
+        if names and names[-1] in RESISTOR_MODELS and len(names) > 3 and names[1] == names[2]:
+            dummies += 1
+            continue
         if not names or names[-1] not in MOS_MODELS:
             out.extend(raw)
             continue

@@ -56,6 +56,12 @@ def test_only_shorted_dummies_are_dropped():
     assert found["X10"].startswith("X10 vss vss outp vss ")
 
 
+def test_shorted_resistor_dummies_are_dropped():
+    lines, counts = merged((ROOT / "tests" / "cases" / "merge_fingers_resistors.sp").read_text())
+    assert counts == (0, 0, 2)
+    assert sorted(instances(lines)) == ["X0", "X2", "X3"]
+
+
 def test_the_rest_is_kept_as_written():
     source = CASE.read_text().splitlines()
     lines = merged()[0]
