@@ -73,6 +73,8 @@ meas tran tc when ec=1m cross=last to=12.5u
 meas tran to when eo=1m cross=last to=12.5u
 compose settle_list values $&t1 $&t2 $&t3 $&tc $&to
 let settle_abs = vecmax(settle_list)
+compose current_list values $&t1 $&t2 $&t3
+let current_abs = vecmax(current_list)
 
 * RESET LEG WITH KICK
 alter @vkick[pulse] = [ 0 0.36 3u 5n 5n 1 2 ]
@@ -84,13 +86,17 @@ setplot tran1
 * FIGURES
 let start_us = (start_abs - t_en)*1e6
 let settle_us = (settle_abs - t_en)*1e6
+let current_settle_us = (current_abs - t_en)*1e6
 compose ibias_list values $&i1_set $&i2_set $&i3_set
 let ibias_ua = vecmin(ibias_list)*1e6
+let ibias_max_ua = vecmax(ibias_list)*1e6
 let ioff_na = ioff*1e9
 let irun_ua = irun*1e6
 echo "start_us = $&start_us"
 echo "settle_us = $&settle_us"
+echo "current_settle_us = $&current_settle_us"
 echo "ibias_ua = $&ibias_ua"
+echo "ibias_max_ua = $&ibias_max_ua"
 echo "vocm_v = $&vocm_end"
 echo "vicm_v = $&vicm_end"
 echo "ioff_na = $&ioff_na"
