@@ -111,7 +111,7 @@ unit: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/ota.toml
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 
 test: unit signoff
