@@ -4,7 +4,11 @@
 .subckt cullalias inp inn outp outn clk en ready vdd vss
 
 * CONTROL
-xseq clk en bias_en int_rst run ready vdd vss sequencer
+* clk and en reach the sequencer's cells through input buffers, because the chip's 5 ns edges are
+* slower than the cells' max_transition. clkgen takes the raw clk, from which the ADC's window is timed.
+xclk_buf clk clk_seq vdd vss inbuf
+xen_buf en en_seq vdd vss inbuf
+xseq clk_seq en_seq bias_en int_rst run ready vdd vss sequencer
 xbias bias_en int_rst ibias1 ibias2 ibias3 vocm vicm vdd vss bias
 xclk clk run p1 p1d p1db p2 p2d p2db vdd vss clkgen
 xrstb_p rstb int_rst vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ three reset tgate gates, edges need not be fast
@@ -126,6 +130,8 @@ xw_p1db p1db vss cparasitic c=50f
 xw_p2 p2 vss cparasitic c=50f
 xw_p2d p2d vss cparasitic c=50f
 xw_p2db p2db vss cparasitic c=50f
+xw_clk_seq clk_seq vss cparasitic c=50f
+xw_en_seq en_seq vss cparasitic c=50f
 xw_int_rst int_rst vss cparasitic c=20f
 xw_rstb rstb vss cparasitic c=20f
 .ends cullalias
