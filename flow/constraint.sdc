@@ -15,8 +15,10 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
 # ENVIRONMENT
-# A 5 ns ramp is 3 ns between the Liberty's 20 % and 80 % thresholds.
+# A 5 ns ramp is 3 ns between the Liberty's 20 % and 80 % thresholds. clk and en are driven by
+# the macro's input buffers, whose slowest edge the inbuf_edge row holds to 2.0 ns.
 set_input_transition 3.0 [all_inputs]
+set_input_transition 2.0 [get_ports {clk en}]
 set_load 0.02 [all_outputs]
 
 # PORT DELAYS
