@@ -114,6 +114,7 @@ signoff: all
 	signoff run signoff/ota.toml
 	signoff run signoff/tgate.toml
 	signoff run signoff/nswitch.toml
+	signoff run signoff/inbuf.toml
 	signoff run $(CONFIG)
 
 test: unit signoff
