@@ -41,9 +41,13 @@ let vsup = @vdd[dc]
 meas tran t_en when v(bias_en)=0.5*vsup rise=1
 
 * START
-* The sense trace is forced up at the end, so a core that never starts reports the run length.
-let i1_forced = i1 + 1m*(time gt 29.5u)
-meas tran start_abs when i1_forced=0.5u rise=1
+* The last rise of the lowest current through 0.5 uA, so a core that falls back after its kick
+* has not started. The trace is forced up at the end, so a core that never starts, or falls back,
+* reports the run length.
+let i12 = (i1 lt i2)*i1 + (i1 ge i2)*i2
+let imin = (i12 lt i3)*i12 + (i12 ge i3)*i3
+let imin_forced = imin + 1m*(time gt 29.5u)
+meas tran start_abs when imin_forced=0.5u rise=last
 
 * OPERATING POINT
 meas tran i1_set find i1 at=12.5u
