@@ -56,7 +56,7 @@ foreach {letter spec} $sections {
     incr k
 }
 
-set cd1 [channel cd1 [g [expr {$div_top + 0.9 + 6*$PITCH + 0.5}]] {vss vocm vicm leg_top - vcn casc}]
+set cd1 [channel cd1 [g [expr {$div_top + 0.9 + 6*$PITCH + 0.5}]] {vss vocm vicm leg_top - vcn casc casc_mid}]
 
 # Unit I's terminal on SIDE
 proc end_of {i side} {
@@ -106,12 +106,14 @@ foreach {letter spec} $sections {
 }
 
 # CASCODE RESISTOR
-# Straight and turned along the row, its ends dropping to the channel above the divider
+# Two straight units turned along the row, one above the other and offset to either side, so that
+# every end drops to the channel above the divider clear of the other unit
 set casc_top [g [expr {$cd1 + 1.3}]]
-res casc 1 100 0 $casc_top clockwise
+res casc_2 1 75 12 $casc_top clockwise
+res casc_1 1 75 -12 [g [expr {$casc_top + 2.0}]] clockwise
 
 # CORE RESISTOR
-set core_top [g [expr {$casc_top + 2.0}]]
+set core_top [g [expr {$casc_top + 4.0}]]
 res core 1 71.5 0 $core_top clockwise 1.0
 
 # Divider dummies, then the ends of both resistors
@@ -123,10 +125,16 @@ for {set i 0} {$i < $units} {incr i} {
     stub cd0 vss $x $y
 }
 set c1 [channel c1 [g [expr {$core_top + 0.8}]] {degen vss - core_b core_a sink1 sink2 sink3}]
-foreach {inst end ch net} {casc R1 cd1 vcn casc R2 cd1 casc core R1 c1 degen core R2 c1 vss} {
+foreach {inst end ch net} {core R1 c1 degen core R2 c1 vss} {
     lassign [at $inst $end] x y
     stub $ch $net $x $y
 }
+foreach {inst left right} {casc_1 vcn casc_mid casc_2 casc_mid casc} {
+    set ends [lsort -real -index 0 [list [at $inst R1] [at $inst R2]]]
+    stub cd1 $left {*}[lindex $ends 0]
+    stub cd1 $right {*}[lindex $ends 1]
+}
+lappend labels [list casc_mid 0 [ty cd1 casc_mid]]
 
 # CORE AND SINK ROW
 # Units of two 4 um fingers, sources outside. The two A units among the eight B units, with the
@@ -164,8 +172,8 @@ set small [list $nmos 0.5 0.13 1]
 row $n2 0 [list \
     [list n_leg_bot $nmos 3 0.13 1] [list n_leg_mid $nmos 4 0.13 1] [list n_leg {*}$small] \
     [list n_leg_en {*}$small] [list n_leg_rst {*}$small] [list n_en_b {*}$small] \
-    [list n_k1 $nmos 2 0.13 1] [list n_k2 $nmos 2 0.13 1] [list n_ak $nmos 1 0.13 1] \
-    [list n_bk $nmos 1 0.13 1] [list n_k3 $nmos 2 0.13 1] [list n_c $nmos 1 0.13 1] \
+    [list n_k1 $nmos 8 0.13 2] [list n_k2 $nmos 8 0.13 2] [list n_ak $nmos 4 0.13 1] \
+    [list n_bk $nmos 4 0.13 1] {gap 1.2} [list n_k3 $nmos 8 0.13 2] [list n_c $nmos 4 0.13 1] \
     [list n_off_n {*}$small] [list n_off_c {*}$small] [list n_sense {*}$small] [list n_kick $nmos 1 0.13 1]]
 set row_n2 {n_leg_bot n_leg_mid n_leg n_leg_en n_leg_rst n_en_b n_k1 n_k2 n_ak n_bk n_k3 n_c n_off_n n_off_c n_sense n_kick}
 sd n_leg_bot c2 leg_bot vss
@@ -315,15 +323,12 @@ if {[check_wires] > 0} {
 }
 
 # LABELS
-# The divider's inner nodes, and vcn, which the startup deck probes
+# The inner nodes of the divider and the cascode resistor
 foreach item $labels {
     lassign $item net x y
     box [g [expr {$x - 0.1}]]um [g [expr {$y - 0.1}]]um [g [expr {$x + 0.1}]]um [g [expr {$y + 0.1}]]um
     label $net FreeSans 0.1 0 0 0 c metal3
 }
-set x_vcn [lindex [lsearch -inline -index 0 $trunks vcn] 1]
-box [g [expr {$x_vcn - 0.1}]]um [g [expr {[ty c3 vcn] - 0.1}]]um [g [expr {$x_vcn + 0.1}]]um [g [expr {[ty c3 vcn] + 0.1}]]um
-label vcn FreeSans 0.1 0 0 0 c metal4
 
 # PORTS
 foreach net {bias_en rst ibias1 ibias2 ibias3 vocm vicm} {

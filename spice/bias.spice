@@ -16,9 +16,9 @@ xp_head vcore en_b vdd vdd sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u p
 * BETA MULTIPLIER
 xp_a nbias pbias vcore vcore sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u   $ long for mirror output resistance, two fingers for the common centroid
 xp_b pbias pbias vcore vcore sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u   $ matches xp_a
-xn_ak nbias vcn core_a vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ same current density as the sink cascodes
+xn_ak nbias vcn core_a vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ same current density as the sink cascodes, wide for matching
 xn_a core_a nbias vss vss sg13_lv_nmos w=16u l=1u ng=4 as=5.44p ad=3.04p ps=34.72u pd=17.52u   $ weak inversion at 2.5 uA
-xn_bk pbias vcn core_b vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ matches xn_ak
+xn_bk pbias vcn core_b vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ matches xn_ak
 xn_b core_b nbias degen vss sg13_lv_nmos w=64u l=1u ng=16 as=21.76p ad=12.16p ps=138.88u pd=70.08u   $ K = 4
 xr_core degen vss vss rppd w=1u l=71.5u b=0   $ 18.4 kohm, sets 5 uA sinks at tt
 
@@ -30,9 +30,13 @@ xn_sense kick vcn vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 xn_kick pbias kick vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ pulls pbias down until vcn rises
 
 * CASCODE BIAS
+* The core's drain voltage is xp_c's copy of the core current across xr_casc_1 and xr_casc_2, so it
+* falls with the current. With less than about 4 kT/q on xn_b at ss_cold, a mismatched core can fall
+* back to near zero current once the kick has gone.
 xp_c vcn pbias vcore vcore sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u   $ matches xp_a
-xr_casc vcn casc vss rppd w=0.5u l=100u b=0   $ 51 kohm, 0.09 to 0.15 V across the sinks
-xn_c casc casc vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u   $ replica of the cascodes
+xr_casc_1 vcn casc_mid vss rppd w=0.5u l=75u b=0   $ half of 77 kohm, 97 mV or more across xn_a and xn_b
+xr_casc_2 casc_mid casc vss rppd w=0.5u l=75u b=0   $ half of 77 kohm
+xn_c casc casc vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ replica of the cascodes
 
 * SLEEP CLAMPS
 xn_off_n nbias en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u   $ minimum
@@ -41,11 +45,11 @@ xn_off_c vcn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u
 * OUTPUT SINKS
 * The short cascodes are the cut devices of the OTA bias paths in sleep.
 xn_o1 sink1 nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=6.08p ps=69.44u pd=35.04u   $ twice xn_a for 5 uA
-xn_k1 ibias1 vcn sink1 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ narrow for 4 nA off at ff_hot
+xn_k1 ibias1 vcn sink1 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u   $ density of the core cascodes
 xn_o2 sink2 nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=6.08p ps=69.44u pd=35.04u   $ twice xn_a for 5 uA
-xn_k2 ibias2 vcn sink2 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ narrow for 4 nA off at ff_hot
+xn_k2 ibias2 vcn sink2 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u   $ density of the core cascodes
 xn_o3 sink3 nbias vss vss sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=6.08p ps=69.44u pd=35.04u   $ twice xn_a for 5 uA
-xn_k3 ibias3 vcn sink3 vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u   $ narrow for 4 nA off at ff_hot
+xn_k3 ibias3 vcn sink3 vss sg13_lv_nmos w=8u l=0.13u ng=2 as=1.52p ad=2.72p ps=8.76u pd=17.36u   $ density of the core cascodes
 
 * DIVIDER
 * Unit rppd segments of 1.87 kohm, interleaved with the reset leg's in one row. xp_div stands for
