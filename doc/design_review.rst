@@ -212,3 +212,8 @@ row names another run.
      - minor
      - 'tool:' rows with stand-ins (R3.7).
      - As R3.7.
+   * - R5.1
+     - ss_cold under mismatch: 4 of 40 bias cores fell back to near zero current after the kick.
+     - serious
+     - 77 kohm cascode resistor, cascodes four times as wide.
+     - ``bias_current_low_mismatch``, 40 samples. Covered: lowest 3.08 uA (run of c3f9baa).

@@ -69,7 +69,7 @@ and their own rows stand in `signoff/pending` with a reason that starts with 'to
 | wake_time | at most 20 us | 15.0 us | wakeup |
 | wake_cm | at most 10 mV | 1.43 mV at ff_hot | wakeup |
 | wake_cm_mismatch | at most 10 mV, 10 samples | 7.61 mV in sample 10; 1.0 to 6.64 mV in the others | wakeup, tt |
-| startup | at most 10 us | 4.7 ns at ss_cold | startup |
+| startup | at most 10 us | 9.6 ns at ss_cold in the `.ci/run` of c3f9baa; there each of 40 mismatch samples of the bias at ss_cold starts within 9.3 ns and holds at least 3.08 uA | startup; bias_op (bias_current_low_mismatch) |
 | sleep_current | at most 1 uA at ff_hot | 0.44 uA | sleep |
 | active_current | at most 250 uA at tt | 153 uA | tone10k |
 | pm_dm | at least 55 deg | 71.4 deg at ff_hot | stability |
@@ -158,4 +158,4 @@ with rtl/sequencer.sv and the kit's sg13g2_stdcell.v and sg13g2_udp.v, for the c
 | benches/ | ngspice decks, the tone and overload measurements, the noise estimate, the matched-net capacitance of the extracted OTA, the runner of the stand-in benches with the limited PSP103, the model bench, and the sequencer's self-checking testbench and reset test |
 | signoff/ | sign-off configurations of the filter (cullalias.toml) and of the drawn blocks (ota.toml, tgate.toml, nswitch.toml, inbuf.toml), the locked limits and the pending list |
 | tests/ | unit tests of the measurement code and the build steps; tests/cases holds the test inputs written here (among them the reduced case of the clock-edge stop), tests/faults the planted faults |
-| doc/ | datasheet with its curves (plots/, made by `make plots`) and the model's records (records/, made by `make records`), design review table, the OTA's figures, the layout pictures of the OTA, tgate, nswitch and inbuf (NAME_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |
+| doc/ | datasheet with its curves (plots/, made by `make plots`) and the model's records (records/, made by `make records`), design review table, the OTA's and the bias's figures, the layout pictures of the OTA, tgate, nswitch and inbuf (NAME_layout.png, made by scripts/layout_png.py), the crossing results, the CPU time of each bench and notes on design failures |

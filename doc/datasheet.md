@@ -44,7 +44,7 @@ flops. en must be low while vdd rises and for two clk periods after.
 
 | Step after en rises | Time |
 |---|---|
-| bias reference out of its zero-current state | 4.7 ns at ss_cold |
+| bias reference out of its zero-current state | 9.6 ns at ss_cold, and within 9.3 ns in each of 40 mismatch samples of the bias at ss_cold (`.ci/run` of c3f9baa) |
 | integrators released | about 11 us, two clock periods before ready |
 | ready | 15.0 us, 20 us at most |
 
@@ -74,7 +74,7 @@ Noise and dynamic range are estimates from kT/C and the OTAs' .noise.
 | wake-up, en to ready | at most 20 us | 15.0 us | 5.0 us | circuit |
 | OTA output common mode at ready | within 10 mV | 1.43 mV at ff_hot | 8.6 mV | circuit |
 | the same under mismatch, 10 samples | within 10 mV | 7.61 mV | 2.4 mV | circuit, tt |
-| bias start-up after en | at most 10 us | 4.7 ns at ss_cold | 10.0 us | circuit |
+| bias start-up after en | at most 10 us | 9.6 ns at ss_cold (run of c3f9baa) | 10.0 us | circuit |
 | power-down current | at most 1 uA at ff_hot | 0.446 uA | 0.554 uA | circuit |
 | active current with a full-scale tone | at most 250 uA at tt | 153 uA | 97 uA | circuit |
 | OTA differential phase margin, real loads | at least 55 deg | 71.4 deg at ff_hot | 16.4 deg | OTA, extracted |

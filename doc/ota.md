@@ -36,7 +36,7 @@ attempts.
 | inp, inn | input | virtual grounds, common mode vicm |
 | outp, outn | output | differential output, common mode vocm |
 | vocm | input | output common-mode reference |
-| ibias | input | 5 uA drawn by the bias block at tt (3.6 uA at ss_cold, 7.5 uA at ff_hot) |
+| ibias | input | 4.9 uA drawn by the bias block at tt (3.6 uA at ss_cold, 7.4 uA at ff_hot) |
 | en | input | high runs the cell, low cuts every branch |
 | vdd, vss | supply | |
 
