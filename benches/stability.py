@@ -9,7 +9,9 @@ cells, and the blocks that are not cells of the configuration come from their sc
 Newton alone does not find the operating point of the bias and the six OTAs, and ngspice then
 ramps the supplies in a transient to reach it, which takes about as long as the rest of the
 bench. So a first run finds that point once, and its node voltages are the nodesets of the
-deck, whose every analysis then starts from them.
+deck, whose every analysis then starts from them. In that first run only, 1 uA drawn from each
+bias's pbias keeps the ramp from leaving the core in its zero-current state; the deck's own
+operating point is solved again without it.
 """
 
 import os
@@ -28,6 +30,7 @@ ERROR_NET = "cm_error"
 GATE_PORT = "cm_gate"
 OPERATING_POINT = "\n".join([".control", "set num_threads=1", "set filetype=ascii", "op",
                              "write op.raw", ".endc"])
+START_AID = ["iaid_a xna.xbias.pbias 0 1u", "iaid_b xnb.xbias.pbias 0 1u"]
 
 
 class SplitError(ValueError):
@@ -134,14 +137,18 @@ def last_point(path):
     return levels
 
 
-def with_nodesets(deck, levels):
-    """The deck with a nodeset of every node at its level, ahead of the control block."""
+def ahead_of_control(deck, added):
+    """The deck with ADDED lines just ahead of its control block."""
     lines = deck.splitlines()
     at = next((i for i, line in enumerate(lines) if line.strip().lower() == ".control"), None)
     if at is None:
         raise SplitError("the deck has no control block")
-    nodesets = [f".nodeset v({node})={value:.9g}" for node, value in sorted(levels.items())]
-    return "\n".join([*lines[:at], *nodesets, *lines[at:]]) + "\n"
+    return "\n".join([*lines[:at], *added, *lines[at:]]) + "\n"
+
+
+def with_nodesets(deck, levels):
+    """The deck with a nodeset of every node at its level."""
+    return ahead_of_control(deck, [f".nodeset v({node})={value:.9g}" for node, value in sorted(levels.items())])
 
 
 def run_ngspice(deck, name, work, needed=True):
@@ -166,7 +173,7 @@ def main():
     try:
         work.mkdir(parents=True, exist_ok=True)
         deck = compose(DECK.read_text(), header, netlist)
-        run_ngspice(with_control(deck, OPERATING_POINT), "op", work, needed=False)
+        run_ngspice(ahead_of_control(with_control(deck, OPERATING_POINT), START_AID), "op", work, needed=False)
         found = run_ngspice(with_nodesets(deck, last_point(work / "op.raw")), "run", work)
     except (SplitError, limited_run.RunError, OSError, subprocess.TimeoutExpired) as error:
         print(f"stability: {error}", file=sys.stderr)

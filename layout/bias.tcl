@@ -314,6 +314,86 @@ foreach x [list [expr {-$x_supply - 2.8}] [expr {$x_supply + 2.8}]] {
     wire metal4 vdd [expr {$x - 1.0}] [ty c3 vdd] [expr {$x + 1.0}] [expr {$vdd_y + 0.5}]
 }
 
+# DECOUPLING CAPACITORS
+# Four rows of four 28.8 um MIM units below the vss strap, vocm's in the upper two rows and vicm's
+# in the lower two. Each pair of rows turns its top plates towards a top-metal1 bar between them,
+# and its bottom plates away, onto the strap or onto metal5 bars that side strips join to it.
+set side 28.8
+set pitch [expr {$side + 2.4}]
+set strap_bottom [expr {$vss_y - 2.0}]
+set row_y [list [g [expr {$strap_bottom - 2.0 - $side/2.0}]]]
+foreach gap {6.0 5.0 6.0} {
+    lappend row_y [g [expr {[lindex $row_y end] - $side - $gap}]]
+}
+set cap_x [lmap k {-1.5 -0.5 0.5 1.5} {g [expr {$k*$pitch}]}]
+set n 0
+foreach y $row_y net {vocm vocm vicm vicm} {
+    foreach x $cap_x {
+        incr n
+        box 0 0 0 0
+        magic::gencell sg13g2::cap_cmim c_$n w $side l $side nx 1 ny 1
+        select cell c_$n
+        lassign [at c_$n C1] cx cy
+        move [g [expr {$x - $cx}]]um [g [expr {$y - $cy}]]um
+        select clear
+    }
+}
+lassign $row_y ya yb yc yd
+set half [expr {$side/2.0}]
+set x_edge [expr {[lindex $cap_x end] + $half + 0.6}]
+
+# Top plates: tabs into the bar between the rows of each net
+foreach {upper lower net} [list $ya $yb vocm $yc $yd vicm] {
+    set bar_y [g [expr {($upper - $half + $lower + $half)/2.0}]]
+    r metal6 [expr {[lindex $cap_x 0] - 0.82}] [expr {$bar_y - 0.82}] [expr {[lindex $cap_x end] + 0.82}] [expr {$bar_y + 0.82}]
+    foreach x $cap_x {
+        r metal6 [expr {$x - 0.82}] [expr {$bar_y - 0.82}] [expr {$x + 0.82}] [expr {$upper - $half + 0.7}]
+        r metal6 [expr {$x - 0.82}] [expr {$lower + $half - 0.7}] [expr {$x + 0.82}] [expr {$bar_y + 0.82}]
+    }
+    dict set plate_bar $net $bar_y
+}
+
+# Bottom plates: row A up onto the strap, rows B and C onto one bar between them, row D onto a
+# bar below it, both bars held to the strap by a metal5 strip on each side
+foreach x $cap_x {
+    r metal5 [expr {$x - 0.5}] [expr {$ya + $half}] [expr {$x + 0.5}] [expr {$vss_y - 0.5}]
+    via 4 $x [expr {$vss_y - 1.0}]
+}
+set mid_bar [g [expr {($yb - $half + $yc + $half)/2.0}]]
+set low_bar [g [expr {$yd - $half - 2.0}]]
+foreach x $cap_x {
+    r metal5 [expr {$x - 0.5}] [expr {$mid_bar - 0.5}] [expr {$x + 0.5}] [expr {$yb - $half}]
+    r metal5 [expr {$x - 0.5}] [expr {$yc + $half}] [expr {$x + 0.5}] [expr {$mid_bar + 0.5}]
+    r metal5 [expr {$x - 0.5}] [expr {$low_bar - 0.5}] [expr {$x + 0.5}] [expr {$yd - $half}]
+}
+foreach y [list $mid_bar $low_bar] {
+    r metal5 [expr {-$x_edge - 1.5}] [expr {$y - 0.5}] [expr {$x_edge + 1.5}] [expr {$y + 0.5}]
+}
+wire metal4 vss [expr {-$x_edge - 2.0}] [expr {$vss_y - 2.0}] [expr {$x_edge + 2.0}] $vss_y
+foreach s {-1 1} {
+    set x [expr {$s*($x_edge + 1.2)}]
+    r metal5 [expr {$x - 0.5}] [expr {$low_bar - 0.5}] [expr {$x + 0.5}] [expr {$vss_y - 0.5}]
+    via 4 $x [expr {$vss_y - 1.0}]
+}
+
+# Each net's bar runs out to the left of the array and rises on top-metal1 to just above cd1,
+# then reaches its trunk on metal5 and drops onto it through via4.
+set x_vocm [lindex [lsearch -inline -index 0 $trunks vocm] 1]
+set x_vicm [lindex [lsearch -inline -index 0 $trunks vicm] 1]
+set rise [dict create vocm [g [expr {-$x_edge - 4.0}]] vicm [g [expr {-$x_edge - 8.0}]]]
+set land [dict create vocm [g [expr {[ty cd1 vocm] + 2.0}]] vicm [g [expr {[ty cd1 vicm] + 5.0}]]]
+foreach {net x_trunk} [list vocm $x_vocm vicm $x_vicm] {
+    set xr [dict get $rise $net]
+    set yl [dict get $land $net]
+    set y_bar [dict get $plate_bar $net]
+    r metal6 [expr {$xr - 0.82}] [expr {$y_bar - 0.82}] [expr {[lindex $cap_x 0] + 0.82}] [expr {$y_bar + 0.82}]
+    r metal6 [expr {$xr - 0.82}] [expr {$y_bar - 0.82}] [expr {$xr + 0.82}] [expr {$yl + 0.82}]
+    r metal5 [expr {min($xr, $x_trunk) - 0.82}] [expr {$yl - 0.82}] [expr {max($xr, $x_trunk) + 0.82}] [expr {$yl + 0.82}]
+    r via5 [expr {$xr - 0.5}] [expr {$yl - 0.5}] [expr {$xr + 0.5}] [expr {$yl + 0.5}]
+    via 4 $x_trunk $yl
+    wire metal4 $net [expr {$x_trunk - 0.11}] [ty cd1 $net] [expr {$x_trunk + 0.11}] [expr {$yl + 0.3}]
+}
+
 # WIRES
 draw_tracks
 draw_trunks

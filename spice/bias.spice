@@ -135,6 +135,28 @@ xr_bot_16 bot_15 bot_16 vss rppd w=0.5u l=3.4u b=0   $ unit
 xr_bot_17 bot_16 bot_17 vss rppd w=0.5u l=3.4u b=0   $ unit
 xr_bot_18 bot_17 vss vss rppd w=0.5u l=3.4u b=0   $ unit
 
+* DECOUPLING
+* vocm and vicm carry the CMFB pairs' reference and, in every phase, plates of the ladder's branches
+* that reach the virtual grounds, so the divider's 37 and 26 kohm let each integrator's common mode
+* move its own reference near the common-mode loop's crossover (0.5 to 0.8 MHz). 10 pF on each keeps
+* that loop's margin over 55 deg.
+xc_vocm_1 vocm vss cap_cmim w=28.8u l=28.8u   $ 1.25 pF unit, eight a net
+xc_vocm_2 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vocm_3 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vocm_4 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vocm_5 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vocm_6 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vocm_7 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vocm_8 vocm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_1 vicm vss cap_cmim w=28.8u l=28.8u   $ 1.25 pF unit, eight a net
+xc_vicm_2 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_3 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_4 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_5 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_6 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_7 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+xc_vicm_8 vicm vss cap_cmim w=28.8u l=28.8u   $ unit
+
 * RESET LEG
 * Half the divider resistance, from the same units in the same 20 : 11 : 9, so its taps match the
 * divider's while the switches stay small against a unit. It settles vicm from the OTA kick with
