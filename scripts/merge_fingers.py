@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Merge the MOS fingers of a Magic extraction into one device each, and drop shorted dummies."""
+"""Merge the MOS fingers of a Magic extraction into one device each, drop shorted dummies, and
+gather the small parasitic capacitors of each net into one to ground."""
 
 import argparse
 import re
@@ -11,6 +12,10 @@ RESISTOR_MODELS = {"rppd", "rhigh", "rsil"}
 SUMMED = ("w", "as", "ad", "ps", "pd")
 SWAPPED = {"w": "w", "as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}
 UNITS = {"w": "u", "as": "p", "ad": "p", "ps": "u", "pd": "u"}
+# Coupling capacitors below this go to ground on both of their nets. Each net keeps its total, and
+# the whole-circuit decks lose about 2,100 of the 3,700 capacitors that cost every Newton
+# iteration, most of them between the bias divider's inner nodes.
+COUPLING_FLOOR = Decimal("2e-16")
 SCALE = {"f": "1e-15", "p": "1e-12", "n": "1e-9", "u": "1e-6", "m": "1e-3",
          "k": "1e3", "meg": "1e6", "g": "1e9", "t": "1e12"}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.IGNORECASE)
@@ -214,6 +219,40 @@ def rename(lines, schematic_text):
     return renamed
 
 
+def lump_capacitors(lines, ground="vss", floor=COUPLING_FLOOR):
+    """In each subcircuit with a GROUND port, every capacitor to GROUND and every coupling capacitor
+    below FLOOR become one capacitor a net to GROUND, written at the subcircuit's end."""
+    out = []
+    lumped = None
+    counts = [0, 0]
+    for number, line, raw in logical_lines("\n".join(lines)):
+        fields = fields_of(line)
+        word = fields[0].lower() if fields else ""
+        if word == ".subckt":
+            lumped = {} if ground in fields[2:] else None
+        elif word == ".ends" and lumped is not None:
+            out.extend(f"Cg{k} {net} {ground} {float(total):.6g}" for k, (net, total) in enumerate(lumped.items()))
+            counts[1] += len(lumped)
+            lumped = None
+        elif lumped is not None and word.startswith("c"):
+            if len(fields) != 4:
+                raise ParseError(number, line, "capacitor needs two nets and a value")
+            name, first, second, setting = fields
+            try:
+                farads = value(setting)
+            except ValueError as error:
+                raise ParseError(number, line, str(error)) from None
+            counts[0] += 1
+            nets = [net for net in (first, second) if net != ground]
+            if first != second and (len(nets) < 2 or farads < floor):
+                for net in nets:
+                    lumped[net] = lumped.get(net, Decimal(0)) + farads
+                continue
+            counts[1] += 1
+        out.extend(raw)
+    return out, tuple(counts)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("input", help="netlist extracted by Magic")
@@ -228,11 +267,13 @@ def main():
         if args.schematic:
             with open(args.schematic) as handle:
                 lines = rename(lines, handle.read())
+        lines, (caps_in, caps_out) = lump_capacitors(lines)
     except (ParseError, ValueError) as error:
         sys.exit(f"{args.input}: {error}")
     with open(args.output, "w") as handle:
         handle.write("\n".join(lines) + "\n")
-    print(f"{args.input}: {fingers_in} fingers in, {devices_out} devices out, {dummies} dummies dropped")
+    print(f"{args.input}: {fingers_in} fingers in, {devices_out} devices out, {dummies} dummies dropped, "
+          f"{caps_in} capacitors in, {caps_out} out")
 
 
 if __name__ == "__main__":

@@ -158,3 +158,38 @@ def test_a_device_missing_from_the_schematic_fails():
     schematic = (ROOT / "tests" / "cases" / "merge_fingers_schematic.sp").read_text().replace("Xcap outp vss", "Xcap outn vss")
     with pytest.raises(merge_fingers.ParseError):
         merge_fingers.rename(merged()[0], schematic)
+
+
+# CAPACITORS
+
+def net_totals(lines):
+    totals = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Cc":
+            for net in words[1:3]:
+                totals[net] = totals.get(net, 0.0) + float(words[3])
+    return totals
+
+
+def test_small_and_grounded_capacitors_gather_on_their_nets():
+    lines = [".subckt a p n vss", "Cw0 p n 1e-15", "Cw1 p q 1.5e-16", "Cw2 p vss 3e-16",
+             "Cw3 q vss 2e-16", "Cw4 n vss 4e-16", "Cw5 n q 2e-16", ".ends a"]
+    out, counts = merge_fingers.lump_capacitors(lines)
+    assert out == [".subckt a p n vss", "Cw0 p n 1e-15", "Cw5 n q 2e-16", "Cg0 p vss 4.5e-16",
+                   "Cg1 q vss 3.5e-16", "Cg2 n vss 4e-16", ".ends a"]
+    assert counts == (6, 5)
+    before, after = net_totals(lines), net_totals(out)
+    for net in ("p", "n", "q"):
+        assert after[net] == pytest.approx(before[net], rel=1e-9)
+
+
+def test_a_subcircuit_without_the_ground_port_is_left_alone():
+    lines = [".subckt a p n gnd", "Cw0 p n 1e-17", "Cw1 p gnd 1e-16", ".ends a"]
+    assert merge_fingers.lump_capacitors(lines) == (lines, (0, 0))
+
+
+@pytest.mark.parametrize("line", ["Cw0 p n 1x2e-16", "Cw0 p 1e-16"])
+def test_a_capacitor_line_it_cannot_read_stops_it(line):
+    with pytest.raises(merge_fingers.ParseError):
+        merge_fingers.lump_capacitors([".subckt a p n vss", line, ".ends a"])
