@@ -9,9 +9,10 @@ cells, and the blocks that are not cells of the configuration come from their sc
 Newton alone does not find the operating point of the bias and the six OTAs, and ngspice then
 ramps the supplies in a transient to reach it, which takes about as long as the rest of the
 bench. So a first run finds that point once, and its node voltages are the nodesets of the
-deck, whose every analysis then starts from them. In that first run only, 1 uA drawn from each
-bias's pbias keeps the ramp from leaving the core in its zero-current state; the deck's own
-operating point is solved again without it.
+deck, whose every analysis then starts from them and solves it again. In that first run only,
+1 uA drawn from each bias's pbias keeps the ramp from leaving the core in its zero-current
+state, and the virtual grounds' level shifters drive through 100 kohm in place of 10 Mohm, so
+that they settle within the ramp.
 """
 
 import os
@@ -28,8 +29,8 @@ BLOCKS = ("ota", "bias", "tgate", "nswitch")
 CMFB_DEVICES = ("xcmfb_p", "xcmfb_n")
 ERROR_NET = "cm_error"
 GATE_PORT = "cm_gate"
-OPERATING_POINT = "\n".join([".control", "set num_threads=1", "set filetype=ascii", "op",
-                             "write op.raw", ".endc"])
+OPERATING_POINT = "\n".join([".control", "set num_threads=1", "set filetype=ascii", "alterparam rdc=1e5",
+                             "reset", "op", "write op.raw", ".endc"])
 START_AID = ["iaid_a xna.xbias.pbias 0 1u", "iaid_b xnb.xbias.pbias 0 1u"]
 
 

@@ -3,6 +3,8 @@ OTA differential and common-mode loop stability in the ladder, both clock phases
 * their own, and the cells that are not in the configuration's netlist.
 .include spice/ladder_caps.spice
 
+.param rdc=1e7
+
 * SUPPLIES AND INPUTS
 vdd vdd 0 {vdd}
 vbias_en bias_en 0 {vdd}
@@ -31,13 +33,13 @@ xload_n outn vss cap_cmim w=40.7u l=40.7u
 xrst_out outp outn rst rstb vdd vss tgate
 xrst_p vgp vicm rst vss nswitch
 xrst_n vgn vicm rst vss nswitch
-* The capacitive feedback passes no DC, so an ideal level shifter behind 10 Mohm holds each
+* The capacitive feedback passes no DC, so an ideal level shifter behind 10 Mohm (rdc) holds each
 * virtual ground at vicm with the differential loop closed below a few kHz. Through 1 Gohm the
 * input pair's gate current would lift the virtual grounds by 120 mV at ff_hot.
 edc_p dc_p vss vol='v(vicm) + (v(outp) - v(outn))/2'
 edc_n dc_n vss vol='v(vicm) - (v(outp) - v(outn))/2'
-rdc_p dc_p vgp 1e7
-rdc_n dc_n vgn 1e7
+rdc_p dc_p vgp {rdc}
+rdc_n dc_n vgn {rdc}
 .ends stage
 
 * LADDER IN ONE PHASE
@@ -152,9 +154,9 @@ save xna.v1p xna.v1n xna.i2p xna.i2n xna.outp xna.outn xnb.v1p xnb.v1n xnb.i2p x
 
 * OPERATING POINT
 * Every AC analysis starts from this point, so each OTA's output common mode, its virtual
-* grounds' distance from vicm, its output branch current and its bias current are printed. A bias
-* core caught in its zero-current state leaves the OTAs without current, and the margins are then
-* void.
+* grounds' distance from vicm, its output branch current and its bias current are printed. The
+* margins are void where a bias core is caught in its zero-current state, or where a virtual
+* ground sits more than 20 mV from vicm, which is the unsettled end of ngspice's supply ramp.
 op
 set nets = ( v1 i2 out )
 let cm_worst = 0
@@ -191,9 +193,12 @@ echo "op_vg_max_mv = $&vg_worst"
 echo "op_ibranch_min_ua = $&ibranch_min"
 echo "op_ibranch_max_ua = $&ibranch_max"
 echo "op_ibias_min_ua = $&iref_min"
-set bias_ok = 1
+set op_ok = 1
 if iref_min < 1
-  set bias_ok = 0
+  set op_ok = 0
+end
+if vg_worst > 20
+  set op_ok = 0
 end
 
 set labels = ( int1_int int1_hold int2_hold int2_int int3_int int3_hold )
@@ -292,7 +297,7 @@ foreach k 1 2 3
         let margin = 180 + ph[hit] + frac*(ph[hit+1] - ph[hit])
         let margin = margin - 360*floor((margin + 180)/360)
       end
-      if $bias_ok eq 0
+      if $op_ok eq 0
         let margin = -1000
       end
       if $mode eq 1

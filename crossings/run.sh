@@ -3,7 +3,7 @@ set -u
 
 CONFIG=crossings/crossings.toml
 BENCHES="ota_op ota_ac stability bias_op clkgen tgate nswitch"
-CORNERS="ss_cold_typ ff_hot_low ss_cold_bcs ff_hot_wcs"
+CORNERS="ss_cold_typ ff_hot_low ss_hot_low ss_cold_bcs ff_hot_wcs"
 OUT=build/crossings
 
 mkdir -p $OUT
