@@ -25,8 +25,11 @@ Two traps came up on the way:
   ramps the supplies in a transient that ends with the virtual grounds near vocm (0.57 V at
   ss_cold, against vicm at 0.26 V), since their only DC path is 10 Mohm. The first margins at
   ss_cold came from that point. A first run now finds a point once, and the deck's analyses start
-  from its node voltages as nodesets, from which Newton reaches the operating point. The deck
-  prints the virtual grounds' distance from vicm (0.1 to 2.5 mV).
+  from its node voltages as nodesets, from which Newton reaches the operating point. At the
+  crossing ss_cold_bcs Newton still failed from those levels and the ramp's end gave 50.1 deg
+  with the virtual grounds 321 mV off vicm, so the first run drives them through 100 kohm in
+  place of 10 Mohm, where they settle within the ramp. The deck prints the virtual grounds'
+  distance from vicm (0.1 to 2.5 mV) and voids every margin where it exceeds 20 mV.
 - With the schematic bias of signoff/ota.toml at ss_cold, the ramp left the bias core at zero
   current, and every margin was voided by the deck's check on the OTAs' bias current. The first
   run draws 1 uA from each bias's pbias, and the deck's own operating point is solved without it.
@@ -63,5 +66,5 @@ and vicm's error at the release at tt (0.028 mV) fall below a thirtieth of their
 signoff reads as a missing unit prefix, so the wakeup bench lists both figures as printed in mV.
 
 Runs: `signoff sim signoff/cullalias.toml stability` and `signoff sim crossings/crossings.toml
-stability` on commits 64bd4b6 and 66d2808, the attempts on copies of the deck of 64bd4b6 with the
-capacitors added, 2026-12-25.
+stability` on commits 64bd4b6, 66d2808 and 81838e4, the attempts on copies of the deck of 64bd4b6
+with the capacitors added, 2026-12-25.
