@@ -3,7 +3,7 @@ OTA differential and common-mode loop stability in the ladder, both clock phases
 * their own, and the cells that are not in the configuration's netlist.
 .include spice/ladder_caps.spice
 
-.param rdc=1e7
+.param rdc=1e7 cload_w=40.7u
 
 * SUPPLIES AND INPUTS
 vdd vdd 0 {vdd}
@@ -28,8 +28,8 @@ vtestc cm_gate cm_drive dc 0 ac 0
 itestc vss cm_gate dc 0 ac 0
 xcap_p vgp outp cap_cmim w={w} l={w}
 xcap_n vgn outn cap_cmim w={w} l={w}
-xload_p outp vss cap_cmim w=40.7u l=40.7u
-xload_n outn vss cap_cmim w=40.7u l=40.7u
+xload_p outp vss cap_cmim w={cload_w} l={cload_w}
+xload_n outn vss cap_cmim w={cload_w} l={cload_w}
 xrst_out outp outn rst rstb vdd vss tgate
 xrst_p vgp vicm rst vss nswitch
 xrst_n vgn vicm rst vss nswitch
