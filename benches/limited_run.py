@@ -88,15 +88,19 @@ def run(deck, post, work, header, netlist, init=LIMITED_INIT):
     return lines
 
 
+def signoff_paths():
+    """The corner's header, the configuration's netlist and the run folder that signoff gives a
+    command bench; a KeyError names the variable that is not set."""
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("deck")
     parser.add_argument("--post", help="script run in the project's root after the deck")
     args = parser.parse_args(argv)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = signoff_paths()
     except KeyError as missing:
         print(f"limited_run: {missing} is not set", file=sys.stderr)
         return 2

@@ -375,9 +375,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.parse_args(argv)
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = limited_run.signoff_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"model: {missing} is not set", file=sys.stderr)

@@ -15,7 +15,6 @@ state, and the virtual grounds' level shifters drive through 100 kohm in place o
 that they settle within the ramp.
 """
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -165,9 +164,7 @@ def run_ngspice(deck, name, work, needed=True):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        work = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, work = limited_run.signoff_paths()
     except KeyError as missing:
         print(f"stability: {missing} is not set", file=sys.stderr)
         return 2
